@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Post-script of the mod_dc bench: reads BS and CLK that the deck wrote (mod_dc_bs.txt in
+$SIGNOFF_DIR), samples BS at each CLK falling edge (mid-cycle, as the decimator does), and prints
+err_pct: the triangular-weighted average of the last 256 of 320 bits (1 is +1, 0 is -1) against
+the applied input of 0.25 of full scale, in % of full scale. Exits non-zero if the record is
+short or a bit is not a clean logic level."""
+import os
+import sys
+
+import numpy as np
+
+NCYC, NAVG, UIN = 320, 256, 0.25
+
+
+def bits_at_clock_falls(t, bs, clk, vdd, vddd):
+    """BS (0/1) at each falling crossing of CLK through vdd/2; None where BS is mid-rail."""
+    hi = clk > vdd / 2
+    falls = np.nonzero(hi[:-1] & ~hi[1:])[0]
+    out = []
+    for i in falls:
+        tf = t[i] + (t[i + 1] - t[i]) * (clk[i] - vdd / 2) / (clk[i] - clk[i + 1])
+        v = np.interp(tf, t, bs)
+        out.append(None if 0.2 * vddd < v < 0.8 * vddd else int(v > vddd / 2))
+    return out
+
+
+def triangular_average(bits):
+    y = 2 * np.asarray(bits, float) - 1
+    n = len(y)
+    w = np.minimum(np.arange(1, n + 1), np.arange(n, 0, -1)).astype(float)
+    return float(np.sum(w * y) / np.sum(w))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    data = np.loadtxt(os.path.join(folder, "mod_dc_bs.txt"))
+    t, bs, clk = data[:, 0], data[:, 1], data[:, 3]
+    bits = bits_at_clock_falls(t, bs, clk, vdd, vddd)
+    if len(bits) < NCYC:
+        sys.exit(f"mod_dc.py: {len(bits)} clock cycles in the record, {NCYC} expected")
+    last = bits[NCYC - NAVG:NCYC]
+    if any(b is None for b in last):
+        sys.exit("mod_dc.py: BS mid-rail at a sampling instant")
+    ones = sum(last)
+    avg = triangular_average(last)
+    print(f"ones_last256 = {ones}")
+    print(f"bs_avg = {avg:.6f}")
+    print(f"err_pct = {100 * abs(avg - UIN):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+* ota_dc: DC gain of ota1 and ota2 with their integrators' loads, least value over -0.6..+0.6 V vod
+* Bias from the bias cell fed by the bench IBIAS. Rb switches closed as in p1 (rf = VDDA, rfb = 0).
+* Bench fixtures (ideal, outside the IP): a differential-input servo per OTA (E source, gain 1: the OTA's own gain closes the loop)
+* that sets vid so that vod follows the swept target vodt, and a common-mode servo on vcmfb that
+* holds the output common mode at vcmo. gain = d(vod)/d(vid) along the sweep.
+vdd vdda 0 {vdd}
+iib vdda ibias 10u
+rib vdda ibias 10meg
+xb ibias ib1 ib2 vcmi vcmo vdda 0 bias
+vrf rf 0 {vdd}
+vrfb rfb 0 0
+vt vodt 0 0
+* ota1 with fixtures
+e1d vid1 0 vodt vod1 1
+e1o vod1 0 o1p o1n 1
+e1p i1p vcmi vid1 0 0.5
+e1n i1n vcmi vid1 0 -0.5
+e1c cm1 0 value={v(vbcm1) + 5*((v(o1p)+v(o1n))/2 - v(vcmo))}
+x1 i1p i1n o1p o1n cm1 vbcm1 ib1 rf rfb vdda 0 ota1
+* ota1 load (integ1: CI1 6 pF to the summing node, CS2 0.3 pF sampling, wire and CMFB caps)
+c1p o1p 0 0.85p
+c1n o1n 0 0.85p
+* ota2 with fixtures
+e2d vid2 0 vodt vod2 1
+e2o vod2 0 o2p o2n 1
+e2p i2p vcmi vid2 0 0.5
+e2n i2n vcmi vid2 0 -0.5
+e2c cm2 0 value={v(vbcm2) + 5*((v(o2p)+v(o2n))/2 - v(vcmo))}
+x2 i2p i2n o2p o2n cm2 vbcm2 ib2 rf rfb vdda 0 ota2
+* ota2 load (comparator input, CI2 0.6 pF, wire and CMFB caps)
+c2p o2p 0 0.3p
+c2n o2n 0 0.3p
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+set num_threads=1
+dc vt -0.62 0.62 0.01
+let g1 = deriv(v(vod1))/deriv(v(vid1))
+let g2 = deriv(v(vod2))/deriv(v(vid2))
+let n = length(g1)
+let g1w = g1[2,n-3]
+let g2w = g2[2,n-3]
+let g1min = vecmin(g1w)
+let g2min = vecmin(g2w)
+let cm1err = vecmax(abs((v(o1p)+v(o1n))/2 - v(vcmo)))
+let cm2err = vecmax(abs((v(o2p)+v(o2n))/2 - v(vcmo)))
+if (g1min > 0) & (cm1err < 0.01)
+  let gain1_min_db = 20*log10(g1min)
+  echo "gain1_min_db = $&gain1_min_db"
+end
+if (g2min > 0) & (cm2err < 0.01)
+  let gain2_min_db = 20*log10(g2min)
+  echo "gain2_min_db = $&gain2_min_db"
+end
+.endc
+.end

@@ -1,0 +1,148 @@
+"""Tests of the project's own scripts: the bench post-scripts and the schematic generator.
+Inputs are made here (synthetic waveforms) or read from tests/cases/."""
+import importlib.util
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+mod_dc = load(ROOT / "benches" / "mod_dc.py")
+startup = load(ROOT / "benches" / "startup.py")
+mksch = load(ROOT / "tools" / "mksch.py")
+
+TCLK = 195.3125e-9
+
+
+def first_order_bits(u, n):
+    """A first-order single-bit loop: its bits average to u."""
+    acc, bits = 0.0, []
+    for _ in range(n):
+        b = 1 if acc >= 0 else 0
+        acc += u - (2 * b - 1)
+        bits.append(b)
+    return bits
+
+
+def bs_record(bits, vdd=3.3, vddd=1.2, points=40):
+    """CLK and BS waveforms: BS changes 30 ns after each CLK rise, CLK falls at mid-cycle."""
+    t = np.arange(len(bits) * points + 1) * TCLK / points
+    phase = (t % TCLK) / TCLK
+    clk = np.where(phase < 0.5, vdd, 0.0)
+    idx = np.minimum((t // TCLK).astype(int), len(bits) - 1)
+    bs = np.array(bits, float)[idx] * vddd
+    return t, bs, clk
+
+
+def write_record(folder, t, bs, clk):
+    np.savetxt(folder / "mod_dc_bs.txt", np.column_stack([t, bs, t, clk]))
+
+
+def run_post(script, folder, vdd=3.3, vddd=1.2):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VDDD=str(vddd))
+    return subprocess.run([sys.executable, str(script)], env=env, capture_output=True, text=True)
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        out[name.strip()] = float(value)
+    return out
+
+
+def test_triangular_weights_average_a_constant():
+    assert mod_dc.triangular_average([1] * 256) == pytest.approx(1.0)
+    assert mod_dc.triangular_average([0] * 256) == pytest.approx(-1.0)
+
+
+def test_bits_read_at_clock_falls():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1]
+    t, bs, clk = bs_record(bits)
+    assert mod_dc.bits_at_clock_falls(t, bs, clk, 3.3, 1.2) == bits
+
+
+def test_mod_dc_post_quarter_scale(tmp_path):
+    bits = first_order_bits(0.25, 320)
+    write_record(tmp_path, *bs_record(bits))
+    res = run_post(ROOT / "benches" / "mod_dc.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    f = figures(res.stdout)
+    assert f["err_pct"] < 1.0
+    assert f["ones_last256"] == sum(bits[64:320])
+
+
+def test_mod_dc_post_sees_an_inverted_bitstream(tmp_path):
+    """Design-review R6: BS inverted reads -0.25 FS, an error of 50% FS."""
+    bits = [1 - b for b in first_order_bits(0.25, 320)]
+    write_record(tmp_path, *bs_record(bits))
+    f = figures(run_post(ROOT / "benches" / "mod_dc.py", tmp_path).stdout)
+    assert f["err_pct"] == pytest.approx(50, abs=1.0)
+
+
+def test_mod_dc_post_fails_on_a_short_record(tmp_path):
+    write_record(tmp_path, *bs_record(first_order_bits(0.25, 100)))
+    res = run_post(ROOT / "benches" / "mod_dc.py", tmp_path)
+    assert res.returncode != 0 and "err_pct" not in res.stdout
+
+
+def test_mod_dc_post_fails_on_a_mid_rail_bit(tmp_path):
+    t, bs, clk = bs_record(first_order_bits(0.25, 320))
+    bs[(t > 300 * TCLK) & (t < 301 * TCLK)] = 0.6
+    write_record(tmp_path, t, bs, clk)
+    res = run_post(ROOT / "benches" / "mod_dc.py", tmp_path)
+    assert res.returncode != 0 and "err_pct" not in res.stdout
+
+
+def startup_record(folder, t_settle, toggles=True, vdd=3.3):
+    t = np.linspace(0, 20e-6, 20001)
+    cm = np.where(t < t_settle, vdd / 2 * t / t_settle, vdd / 2)
+    bs = np.where(toggles & (t > t_settle) & ((t // TCLK) % 2 == 1), 1.2, 0.0)
+    cols = [t, cm + 0.1, t, cm - 0.1, t, cm + 0.2, t, cm - 0.2, t, bs, t, 0 * t, t, 0 * t]
+    np.savetxt(folder / "startup_w.txt", np.column_stack(cols))
+
+
+def test_startup_post_settled_time(tmp_path):
+    startup_record(tmp_path, 11e-6)
+    res = run_post(ROOT / "benches" / "startup.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert figures(res.stdout)["settled_us"] == pytest.approx(11.0, abs=0.3)
+
+
+def test_startup_post_fails_without_toggling(tmp_path):
+    startup_record(tmp_path, 11e-6, toggles=False)
+    res = run_post(ROOT / "benches" / "startup.py", tmp_path)
+    assert res.returncode != 0 and "settled_us" not in res.stdout
+
+
+def test_startup_post_fails_when_never_settled(tmp_path):
+    startup_record(tmp_path, 30e-6)
+    res = run_post(ROOT / "benches" / "startup.py", tmp_path)
+    assert res.returncode != 0 and "settled_us" not in res.stdout
+
+
+def test_schematics_match_their_tables():
+    """Each committed .sch is what tools/mksch.py writes from its table in cells/src."""
+    for src in sorted((ROOT / "cells" / "src").glob("*.py")):
+        sch = ROOT / "cells" / f"{src.stem}.sch"
+        assert sch.exists(), f"{sch} missing: run make schematics"
+        assert sch.read_text() == mksch.schematic(src.stem), f"{sch.name} is stale: run make schematics"
+
+
+def test_every_device_has_a_reason():
+    for src in sorted((ROOT / "cells" / "src").glob("*.py")):
+        mod = mksch.load(src.stem)
+        for name, kind, pins, params, why in mod.DEVICES:
+            assert len(why.strip()) > 10, f"{src.stem}.{name}: no reason given for its size"
