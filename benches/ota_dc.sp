@@ -17,7 +17,8 @@ e1p i1p vcmi vid1 0 0.5
 e1n i1n vcmi vid1 0 -0.5
 e1c cm1 0 value={v(vbcm1) + 5*((v(o1p)+v(o1n))/2 - v(vcmo))}
 x1 i1p i1n o1p o1n cm1 vbcm1 ib1 rf rfb vdda 0 ota1
-* ota1 load (integ1: CI1 6 pF to the summing node, CS2 0.3 pF sampling, wire and CMFB caps)
+* ota1 load: integ1's loads are capacitors, which leave the DC gain as it is; 0.85 pF per side stands
+* for CI1 in series with CS1 + Cin, CS2, the CMFB caps and the wiring
 c1p o1p 0 0.85p
 c1n o1n 0 0.85p
 * ota2 with fixtures
@@ -27,7 +28,7 @@ e2p i2p vcmi vid2 0 0.5
 e2n i2n vcmi vid2 0 -0.5
 e2c cm2 0 value={v(vbcm2) + 5*((v(o2p)+v(o2n))/2 - v(vcmo))}
 x2 i2p i2n o2p o2n cm2 vbcm2 ib2 rf rfb vdda 0 ota2
-* ota2 load (comparator input, CI2 0.6 pF, wire and CMFB caps)
+* ota2 load: likewise capacitive (CI2 in series with CS2 + CD2, CMFB caps, comparator, wiring)
 c2p o2p 0 0.3p
 c2n o2n 0 0.3p
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14

@@ -102,29 +102,54 @@ cl2n_b v2n_b 0 50f
 .control
 set num_threads=1
 tran 0.1n 4110.781n 0 0.5n
+* values at given times by indexing (no meas: its result lines would read as figures)
 let v1a = v(v1p_a) - v(v1n_a)
 let v1b = v(v1p_b) - v(v1n_b)
 let cma = (v(v1p_a) + v(v1n_a))/2 - v(vcmo_a)
-let vh = v(vdda)/2
-meas tran t2a when v(p2_a)=vh rise=11
-meas tran t2b when v(p2_b)=vh rise=11
-let tbef = t2b - 1.5e-9
-let tbefa = t2a - 1.5e-9
-let t85 = t2a + 85e-9
-let tfin = t2b + 2000.0e-9
-meas tran vbef find v1b at=$&tbef
-meas tran vbefa find v1a at=$&tbefa
-meas tran v85 find v1a at=$&t85
-meas tran vfin find v1b at=$&tfin
-meas tran cmerr find cma at=$&tbefa
+let vh = v(vdda)[0]/2
+let tw0 = 1.993125e-06
+let tw1 = 2.103125e-06
+let w0 = time lt tw0
+let n0 = mean(w0)*length(w0)
+* p2's rise in cycle 10, copy a: first point above VDDA/2 in the window, then interpolated
+let wl = (time ge tw0) * (time lt tw1) * (v(p2_a) lt vh)
+let kk = floor(n0 + mean(wl)*length(wl) + 0.5)
+let ta = time[kk-1]
+let tb = time[kk]
+let pa = v(p2_a)[kk-1]
+let pb = v(p2_a)[kk]
+let t2a = ta + (vh - pa)*(tb - ta)/(pb - pa)
+* the same for copy b
+let wl = (time ge tw0) * (time lt tw1) * (v(p2_b) lt vh)
+let kk = floor(n0 + mean(wl)*length(wl) + 0.5)
+let ta = time[kk-1]
+let tb = time[kk]
+let pa = v(p2_b)[kk-1]
+let pb = v(p2_b)[kk]
+let t2b = ta + (vh - pa)*(tb - ta)/(pb - pa)
+* v1 of copy b 1.5 ns before p2's rise, of copy a 85 ns after it, of copy b 2000 ns after it
+let tq = t2b - 1.5e-9
+let w = time lt tq
+let k = floor(mean(w)*length(w) + 0.5)
+let vbef = v1b[k-1] + (v1b[k]-v1b[k-1])*(tq - time[k-1])/(time[k]-time[k-1])
+let cmerr = cma[k-1] + (cma[k]-cma[k-1])*(tq - time[k-1])/(time[k]-time[k-1])
+let vbefa = v1a[k-1] + (v1a[k]-v1a[k-1])*(tq - time[k-1])/(time[k]-time[k-1])
+let tq = t2a + 85e-9
+let w = time lt tq
+let k = floor(mean(w)*length(w) + 0.5)
+let v85 = v1a[k-1] + (v1a[k]-v1a[k-1])*(tq - time[k-1])/(time[k]-time[k-1])
+let tq = t2b + 2000.0e-9
+let w = time lt tq
+let k = floor(mean(w)*length(w) + 0.5)
+let vfin = v1b[k-1] + (v1b[k]-v1b[k-1])*(tq - time[k-1])/(time[k]-time[k-1])
 let ok = 0
-if (abs(vfin - vbef) > 0.1) & (abs(vfin - vbef) < 0.25) & (abs(vbef - vbefa) < 1e-3) & (abs(cmerr) < 0.05)
+if (t2a > tw0) & (t2a < tw1) & (abs(t2a - t2b) < 1e-9) & (abs(vfin - vbef) > 0.1) & (abs(vfin - vbef) < 0.25) & (abs(vbef - vbefa) < 1e-3) & (abs(cmerr) < 0.05)
   let ok = 1
 end
 if ok > 0
   let err_pct = 100*abs(v85 - vfin)/abs(vfin - vbef)
   echo "err_pct = $&err_pct"
 end
-echo "info: p2 rise $&t2a s (copy a) $&t2b s (copy b); v1 before $&vbef, at 85 ns $&v85, final $&vfin, output CM - vcmo $&cmerr"
+echo "info: p2 rise $&t2a s (copy a) $&t2b s (copy b); v1 before $&vbef, at 85 ns $&v85, final $&vfin; output CM - vcmo $&cmerr"
 .endc
 .end

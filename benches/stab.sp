@@ -6,7 +6,7 @@
 * a current source into the integrator output; both copies in one .ac.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(OTA side)/v(load side), Ti = i(into the OTA)/i(into the load);
 * differential injection (+0.5, -0.5) for the differential loop, common (+0.5, +0.5) for the CM loop.
-* Operating point: a transient of 15 cycles (clocked phases, u = 0, DAC alternating rp / rn) gives the
+* Operating point: a transient of 15 cycles (clocked phases, u = 0, DAC rp, rn, rn, rp repeated) gives the
 * node values at the end of p1 (3019.7 ns) and of p2 (3115.7 ns, rp on); then the phase
 * sources are set to the phase's DC levels, and the floating nodes get DC paths of 1 GOhm to sources
 * set from that transient (1 GOhm, not the 1 TOhm of the architecture: with 1 TOhm the .op failed

@@ -8,7 +8,10 @@ comp block bench: StrongARM + SR latch, three copies at input common modes vdd/2
 * common modes; tdec_pos_ns, tdec_neg_ns the same at vdd/2 only.
 * ok: 1 when q is right in cycles 1..7 (all three copies) both 80 ns after the st rise and 2 ns
 * before the next st rise (held through st low), else 0. ivdd_ua: average supply current of the
-* vdd/2 copy over cycles 1..7 (its own source).
+* vdd/2 copy over cycles 1..7 (its own source). kick_mv: largest |v(inp1) - v(inn1)| minus the
+* applied difference from 20 ns before cycle 2's st rise to 140 ns after it (both st edges, not
+* the input step 50 ns before the next rise), the differential kickback at the 1 kohm / 600 fF node
+* (an indication only: the integrator's output is driven by its OTA, not by 1 kohm).
 .param T=195.3125n
 vst sts 0 pulse(0 {vdd} 10n 1n 1n 96.65625n {T})
 rst sts st 50
@@ -47,8 +50,9 @@ cq2 q2 0 20f
 cb2 qb2 0 20f
 cq3 q3 0 20f
 cb3 qb3 0 20f
+bk kk 0 v=abs(v(inp1)-v(inn1)-v(vd))
 .options method=gear reltol=1e-4
-.save v(st) v(q1) v(qb1) v(q2) v(q3) v(vdd1) i(vdd1) v(vd)
+.save v(kk) v(st) v(q1) v(qb1) v(q2) v(q3) v(vdd1) i(vdd1) v(vd)
 .control
 set num_threads=1
 tran 20p 1590n
@@ -118,6 +122,16 @@ while k < 8
   let k = k + 1
 end
 echo "ok = $&ok"
+let kmax = -1
+let k0 = ts2 - 20e-9
+let k1 = ts2 + 140e-9
+if ts2 > 0
+  meas tran kmax max v(kk) from=$&k0 to=$&k1
+end
+if kmax > -1
+  let kmv = kmax*1e3
+  echo "kick_mv = $&kmv"
+end
 let iavg = 1
 meas tran iavg avg i(vdd1) from=205.8n to=1577n
 if iavg < 1

@@ -11,10 +11,12 @@ Bias from the ib pin: ib is a diode-connected PMOS (4 uA sunk by the bias cell);
 make vbn (NMOS sink gate level), vbcm (diode replica of the CMFB device: the nominal vcmfb level),
 vbnc (NMOS cascode gate) and vbpc (PMOS cascode gate). Unit devices are J = 1 uA/um (PMOS 4u/2u at
 4 uA) and J = 2 uA/um (NMOS 1u/2u at 2 uA); multiples set the ratios.
-Quiescent current (design): tail 44 + two output branches 20 + ib 4 + four bias branches 8 = 96 uA.
-Class AB coupling (ota_dc deck, tt .op): gm input 350 uS; NMOS sink gm about 140 uS, Cgs about 48 fF, with
-Cb = 120 fF coupled gm about 95 uS (0.27 of the input's); PMOS source gm 106 uS, Cgs 106 fF, Cb = 152 fF:
-about 62 uS (0.18). Rb*(Cb+Cgs): about 52 ns (NMOS) and 70 ns (PMOS) at tt, 0.55 and 0.74 of p1."""
+Quiescent current (design): tail 44 + two output branches 20 + ib 4 + four bias branches 8 = 96 uA;
+measured (tt .op, separate supply): 103.8 uA, the tail mirror giving 47.7 uA and the outputs 21.4 uA.
+Measured (ota_dc deck, tt .op): input pair gm 350 uS at 23.8 uA (Cgg 97 fF); NMOS sink gm 139 uS, Cgg
+55 fF, with Cb = 120 fF an estimated coupling Cb/(Cb+Cgg) of 0.68: about 95 uS, 0.27 of the input's gm;
+PMOS source gm 106 uS, Cgg 130 fF, Cb = 152 fF, coupling 0.54: about 57 uS (0.16). Rb*(Cb+Cgg): about 52 ns
+(NMOS) and 70 ns (PMOS) at tt, 0.55 and 0.74 of the p1 width."""
 PORTS = {"inp": "in", "inn": "in", "outp": "out", "outn": "out", "vcmfb": "in", "vbcm": "out",
          "ib": "inout", "rf": "in", "rfb": "in", "vdda": "inout", "vss": "inout"}
 
