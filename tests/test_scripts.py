@@ -146,3 +146,13 @@ def test_every_device_has_a_reason():
         mod = mksch.load(src.stem)
         for name, kind, pins, params, why in mod.DEVICES:
             assert len(why.strip()) > 10, f"{src.stem}.{name}: no reason given for its size"
+
+
+def test_generated_files_match_their_generators(tmp_path):
+    """netlist/integ1, integ2 and benches/stab, settle are what tools/gen writes."""
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "benches").mkdir()
+    for script in ("gen_integ.py", "gen_stab.py", "gen_settle.py"):
+        subprocess.run([sys.executable, str(ROOT / "tools" / "gen" / script)], cwd=tmp_path, check=True)
+    for rel in ("netlist/integ1.spice", "netlist/integ2.spice", "benches/stab.sp", "benches/settle.sp"):
+        assert (tmp_path / rel).read_text() == (ROOT / rel).read_text(), f"{rel} differs from its generator"
