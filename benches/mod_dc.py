@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Post-script of the mod_dc bench: reads BS and CLK that the deck wrote (mod_dc_bs.txt in
-$SIGNOFF_DIR), samples BS at each CLK falling edge (mid-cycle, as the decimator does), and prints
-err_pct: the triangular-weighted average of the last 256 of 320 bits (1 is +1, 0 is -1) against
+$SIGNOFF_DIR), samples BS at each CLK falling edge (mid-cycle, as the decimator does), numbers
+the cycles by time from the deck's first CLK rise (T0; CLK is too low to cross VDDA/2 in the first
+cycles of the power-up ramp), and prints err_pct: the triangular-weighted average of the last 256 of 320 bits (1 is +1, 0 is -1) against
 the applied input of 0.25 of full scale, in % of full scale. Exits non-zero if the record is
 short or a bit is not a clean logic level."""
 import os
@@ -10,17 +11,22 @@ import sys
 import numpy as np
 
 NCYC, NAVG, UIN = 320, 256, 0.25
+T0, TCLK = 10e-9, 195.3125e-9     # the deck's first CLK rise and period
 
 
 def bits_at_clock_falls(t, bs, clk, vdd, vddd):
-    """BS (0/1) at each falling crossing of CLK through vdd/2; None where BS is mid-rail."""
+    """{cycle: BS (0/1)} at each falling crossing of CLK through vdd/2, the cycle counted from T0;
+    None where BS is mid-rail."""
     hi = clk > vdd / 2
     falls = np.nonzero(hi[:-1] & ~hi[1:])[0]
-    out = []
+    out = {}
     for i in falls:
         tf = t[i] + (t[i + 1] - t[i]) * (clk[i] - vdd / 2) / (clk[i] - clk[i + 1])
+        k = int(np.floor((tf - T0) / TCLK))
         v = np.interp(tf, t, bs)
-        out.append(None if 0.2 * vddd < v < 0.8 * vddd else int(v > vddd / 2))
+        if k in out:
+            raise SystemExit(f"mod_dc.py: two CLK falls in cycle {k}")
+        out[k] = None if 0.2 * vddd < v < 0.8 * vddd else int(v > vddd / 2)
     return out
 
 
@@ -38,9 +44,10 @@ def main():
     data = np.loadtxt(os.path.join(folder, "mod_dc_bs.txt"))
     t, bs, clk = data[:, 0], data[:, 1], data[:, 3]
     bits = bits_at_clock_falls(t, bs, clk, vdd, vddd)
-    if len(bits) < NCYC:
-        sys.exit(f"mod_dc.py: {len(bits)} clock cycles in the record, {NCYC} expected")
-    last = bits[NCYC - NAVG:NCYC]
+    missing = [k for k in range(NCYC - NAVG, NCYC) if k not in bits]
+    if missing:
+        sys.exit(f"mod_dc.py: no CLK fall in cycles {missing[:5]}... of the last {NAVG}")
+    last = [bits[k] for k in range(NCYC - NAVG, NCYC)]
     if any(b is None for b in last):
         sys.exit("mod_dc.py: BS mid-rail at a sampling instant")
     ones = sum(last)

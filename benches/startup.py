@@ -1,13 +1,43 @@
 #!/usr/bin/env python3
-"""Post-script of the startup bench: reads startup_w.txt from $SIGNOFF_DIR and prints
-settled_us, the time from the start of the VDDA ramp after which both integrators' output
-common modes stay within 50 mV of VDDA/2 (the bias block's vcmo at full supply) and BS has
-toggled at least four times. Prints nothing for the figure (and exits 1) if either never
-happens in the record."""
+"""Post-script of the startup bench: reads startup_w.txt from $SIGNOFF_DIR and prints settled_us.
+
+Both integrators' output common modes and BS are read once a cycle, at each CLK fall (the end of
+p1, when both integrators hold and the decimator samples BS), with CLK's threshold at half the
+ramping VDDA. settled_us is the time of the first such instant from which on every sample of both
+common modes lies within 50 mV of VDDA/2 (the bias block's vcmo at full supply) and after which BS
+toggles at least four times. Prints nothing for the figure, and exits 1, if that never happens in
+the record."""
 import os
 import sys
 
 import numpy as np
+
+WINDOW_V, TOGGLES = 0.05, 4
+
+
+def samples_at_clock_falls(t, clk, vdda, *signals):
+    """Each signal at every falling crossing of CLK through VDDA(t)/2, with the crossing times."""
+    hi = clk > vdda / 2
+    falls = np.nonzero(hi[:-1] & ~hi[1:])[0]
+    times = []
+    for i in falls:
+        a, b = clk[i] - vdda[i] / 2, clk[i + 1] - vdda[i + 1] / 2
+        times.append(t[i] + (t[i + 1] - t[i]) * a / (a - b))
+    times = np.array(times)
+    return times, [np.interp(times, t, s) for s in signals]
+
+
+def settled_time(times, cm1, cm2, bs, target, vddd):
+    ok = (np.abs(cm1 - target) <= WINDOW_V) & (np.abs(cm2 - target) <= WINDOW_V)
+    if not ok[-1]:
+        return None, "an output common mode is still more than 50 mV from VDDA/2 at the last sample"
+    bad = np.nonzero(~ok)[0]
+    first = bad[-1] + 1 if len(bad) else 0
+    bits = (bs[first:] > vddd / 2).astype(int)
+    toggles = int(np.sum(bits[1:] != bits[:-1]))
+    if toggles < TOGGLES:
+        return None, f"BS toggled {toggles} times after the common modes settled"
+    return times[first], None
 
 
 def main():
@@ -16,20 +46,12 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     d = np.loadtxt(os.path.join(folder, "startup_w.txt"))
     t = d[:, 0]
-    v1p, v1n, v2p, v2n, bs = d[:, 1], d[:, 3], d[:, 5], d[:, 7], d[:, 9]
-    target = vdd / 2
-    bad = (np.abs((v1p + v1n) / 2 - target) > 0.05) | (np.abs((v2p + v2n) / 2 - target) > 0.05)
-    if bad[-1]:
-        sys.exit("startup.py: an output common mode is still more than 50 mV from VDDA/2 at the end")
-    last_bad = np.nonzero(bad)[0]
-    t_cm = t[last_bad[-1] + 1] if len(last_bad) else t[0]
-    level = bs > vddd / 2
-    edges = t[1:][level[1:] != level[:-1]]
-    after = edges[edges > t_cm]
-    if len(after) < 4:
-        sys.exit(f"startup.py: BS toggled {len(after)} times after the common modes settled")
-    print(f"cm_settled_us = {t_cm * 1e6:.3f}")
-    print(f"settled_us = {max(t_cm, after[0]) * 1e6:.3f}")
+    v1p, v1n, v2p, v2n, bs, clk, vdda = (d[:, k] for k in (1, 3, 5, 7, 9, 11, 13))
+    times, (v1p, v1n, v2p, v2n, bs) = samples_at_clock_falls(t, clk, vdda, v1p, v1n, v2p, v2n, bs)
+    when, why = settled_time(times, (v1p + v1n) / 2, (v2p + v2n) / 2, bs, vdd / 2, vddd)
+    if why:
+        sys.exit(f"startup.py: {why}")
+    print(f"settled_us = {when * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -36,12 +36,17 @@ def first_order_bits(u, n):
     return bits
 
 
-def bs_record(bits, vdd=3.3, vddd=1.2, points=40):
-    """CLK and BS waveforms: BS changes 30 ns after each CLK rise, CLK falls at mid-cycle."""
-    t = np.arange(len(bits) * points + 1) * TCLK / points
-    phase = (t % TCLK) / TCLK
-    clk = np.where(phase < 0.5, vdd, 0.0)
-    idx = np.minimum((t // TCLK).astype(int), len(bits) - 1)
+T0 = 10e-9
+
+
+def bs_record(bits, vdd=3.3, vddd=1.2, points=40, ramp_cycles=0):
+    """CLK and BS as the deck makes them: CLK rises first at T0 and falls at mid-cycle, BS holds
+    each cycle's bit; over the first ramp_cycles CLK's amplitude ramps up from 0."""
+    t = np.arange(len(bits) * points + 1) * TCLK / points + T0 + 0.1e-9
+    phase = ((t - T0) % TCLK) / TCLK
+    amp = np.minimum(1.0, (t - T0) / (ramp_cycles * TCLK)) if ramp_cycles else 1.0
+    clk = np.where(phase < 0.5, vdd, 0.0) * amp
+    idx = np.minimum(((t - T0) // TCLK).astype(int), len(bits) - 1)
     bs = np.array(bits, float)[idx] * vddd
     return t, bs, clk
 
@@ -71,7 +76,19 @@ def test_triangular_weights_average_a_constant():
 def test_bits_read_at_clock_falls():
     bits = [1, 0, 0, 1, 1, 1, 0, 1]
     t, bs, clk = bs_record(bits)
-    assert mod_dc.bits_at_clock_falls(t, bs, clk, 3.3, 1.2) == bits
+    assert mod_dc.bits_at_clock_falls(t, bs, clk, 3.3, 1.2) == dict(enumerate(bits))
+
+
+def test_cycles_counted_by_time_through_the_power_up_ramp(tmp_path):
+    """CLK does not reach VDDA/2 in the first cycles of the ramp; the cycles still count from T0."""
+    bits = first_order_bits(0.25, 320)
+    t, bs, clk = bs_record(bits, ramp_cycles=6)
+    read = mod_dc.bits_at_clock_falls(t, bs, clk, 3.3, 1.2)
+    assert min(read) > 0 and all(read[k] == bits[k] for k in read)
+    write_record(tmp_path, t, bs, clk)
+    res = run_post(ROOT / "benches" / "mod_dc.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert figures(res.stdout)["ones_last256"] == sum(bits[64:320])
 
 
 def test_mod_dc_post_quarter_scale(tmp_path):
@@ -100,22 +117,37 @@ def test_mod_dc_post_fails_on_a_short_record(tmp_path):
 
 def test_mod_dc_post_fails_on_a_mid_rail_bit(tmp_path):
     t, bs, clk = bs_record(first_order_bits(0.25, 320))
-    bs[(t > 300 * TCLK) & (t < 301 * TCLK)] = 0.6
+    bs[(t > T0 + 300 * TCLK) & (t < T0 + 301 * TCLK)] = 0.6
     write_record(tmp_path, t, bs, clk)
     res = run_post(ROOT / "benches" / "mod_dc.py", tmp_path)
     assert res.returncode != 0 and "err_pct" not in res.stdout
 
 
-def startup_record(folder, t_settle, toggles=True, vdd=3.3):
-    t = np.linspace(0, 20e-6, 20001)
+def startup_record(folder, t_settle, toggles=True, vdd=3.3, glitch=False):
+    """Waveforms as the startup deck writes them: the common modes ramp to VDDA/2 by t_settle,
+    BS toggles every cycle after it (or never), CLK runs at full VDDA; with glitch, the common
+    modes jump 0.2 V for 2 ns at every CLK rise (switching edges), which must not count."""
+    t = np.linspace(0, 20e-6, 200001)
     cm = np.where(t < t_settle, vdd / 2 * t / t_settle, vdd / 2)
-    bs = np.where(toggles & (t > t_settle) & ((t // TCLK) % 2 == 1), 1.2, 0.0)
-    cols = [t, cm + 0.1, t, cm - 0.1, t, cm + 0.2, t, cm - 0.2, t, bs, t, 0 * t, t, 0 * t]
+    phase = ((t - T0) % TCLK) / TCLK
+    if glitch:
+        cm = cm + 0.2 * ((phase > 0) & (phase < 2e-9 / TCLK))
+    clk = np.where(phase < 0.5, vdd, 0.0)
+    bs = np.where(toggles & (t > t_settle) & (((t - T0) // TCLK) % 2 == 1), 1.2, 0.0)
+    vdda = np.full_like(t, vdd)
+    cols = [t, cm + 0.1, t, cm - 0.1, t, cm + 0.2, t, cm - 0.2, t, bs, t, clk, t, vdda]
     np.savetxt(folder / "startup_w.txt", np.column_stack(cols))
 
 
 def test_startup_post_settled_time(tmp_path):
     startup_record(tmp_path, 11e-6)
+    res = run_post(ROOT / "benches" / "startup.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert figures(res.stdout)["settled_us"] == pytest.approx(11.0, abs=0.3)
+
+
+def test_startup_post_reads_once_a_cycle_not_at_switching_edges(tmp_path):
+    startup_record(tmp_path, 11e-6, glitch=True)
     res = run_post(ROOT / "benches" / "startup.py", tmp_path)
     assert res.returncode == 0, res.stderr
     assert figures(res.stdout)["settled_us"] == pytest.approx(11.0, abs=0.3)

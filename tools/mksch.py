@@ -6,6 +6,7 @@ and DEVICES, a list of (name, kind, pins, params, why):
   kind 'n' sg13_hv_nmos, 'p' sg13_hv_pmos   pins (d, g, s, b)   params w, l, ng, m
   kind 'c' cap_cmim                          pins (top, bottom)  params w, l, m
   kind 'r' rhigh                             pins (p, m)         params w, l, b, m, body
+  kind 'rppd' rppd                           pins (p, m)         params w, l, b, m, body
 'why' is the reason for the size; it is drawn as a text beside the device.
 Every device terminal carries a net label, so the drawing is connected by name.
 The .sch files this writes say in their first text that they are generated.
@@ -18,14 +19,17 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SYM = {"n": "sg13g2_pr/sg13_hv_nmos.sym", "p": "sg13g2_pr/sg13_hv_pmos.sym",
-       "c": "sg13g2_pr/cap_cmim.sym", "r": "sg13g2_pr/rhigh.sym"}
-MODEL = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos", "c": "cap_cmim", "r": "rhigh"}
+       "c": "sg13g2_pr/cap_cmim.sym", "r": "sg13g2_pr/rhigh.sym", "rppd": "sg13g2_pr/rppd.sym"}
+MODEL = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos", "c": "cap_cmim", "r": "rhigh", "rppd": "rppd"}
 # pin offsets of the kit's symbols (x, y), in the order of the table's pins
 PINS = {"n": [(20, -30), (-20, 0), (20, 30), (20, 0)],
         "p": [(20, 30), (-20, 0), (20, -30), (20, 0)],
         "c": [(0, -30), (0, 30)],
-        "r": [(0, -30), (0, 30)]}
+        "r": [(0, -30), (0, 30)],
+        "rppd": [(0, -30), (0, 30)]}
 PORT_SYM = {"in": "devices/ipin.sym", "out": "devices/opin.sym", "inout": "devices/iopin.sym"}
+RPPD_VALUE = ('\\\\"expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) '
+              '+ 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )\\\\"')
 RHIGH_VALUE = ('\\\\"expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.081*( @w - 0.04e-6 ) '
                '+ 0.18e-6 )*@b ) / ( @w - 0.04e-6 ) ) / @m  )\\\\"')
 
@@ -69,9 +73,10 @@ def schematic(cell):
                      f"model={MODEL[kind]}\nspiceprefix=X")
         elif kind == "c":
             attrs = f"name={name}\nmodel=cap_cmim\nw={p['w']}\nl={p['l']}\nm={p.get('m', 1)}\nspiceprefix=X"
-        elif kind == "r":
-            attrs = (f"name={name}\nw={p['w']}\nl={p['l']}\nmodel=rhigh\nbody={p.get('body', 'vss')}\n"
-                     f"spiceprefix=X\nb={p.get('b', 0)}\nm={p.get('m', 1)}\nvalue={RHIGH_VALUE}")
+        elif kind in ("r", "rppd"):
+            value = RHIGH_VALUE if kind == "r" else RPPD_VALUE
+            attrs = (f"name={name}\nw={p['w']}\nl={p['l']}\nmodel={MODEL[kind]}\nbody={p.get('body', 'vss')}\n"
+                     f"spiceprefix=X\nb={p.get('b', 0)}\nm={p.get('m', 1)}\nvalue={value}")
         else:
             raise SystemExit(f"{cell}: {name}: unknown kind {kind}")
         out.append(f"C {{{SYM[kind]}}} {x} {y} 0 0 {{{attrs}}}")

@@ -1,5 +1,5 @@
 """clkgen: two-phase clock generator with non-overlap and delayed phases, no feedback loop.
-CLK is buffered to ck; two RC delay stages (inverter, rhigh, cap_cmim, inverter) give ck1 = ck
+CLK is buffered to ck; two RC delay stages (inverter, rppd, cap_cmim, inverter) give ck1 = ck
 delayed by D1 and ck2 = ck1 delayed by D2. Four NAND gates then make the phases:
 p1 = ck.ck2, p1d = ck1.ck2, p2 = /ck./ck2, p2d = /ck1./ck2. So p1 and p1d rise together at ck2's
 rise, p1 falls at ck's fall and p1d D1 later (d1 = D1); p2 and p2d rise at ck2's fall, D2 after
@@ -39,15 +39,18 @@ def tg(name, a, y, wn, wp, why):
 
 
 def rc(name, a, y, rl, cw, why):
-    DEVICES.append((name + "R", "r", (a, y), {"w": "0.5u", "l": rl, "b": 0, "body": "vss"}, why))
+    DEVICES.append((name + "R", "rppd", (a, y), {"w": "0.5u", "l": rl, "b": 0, "body": "vss"}, why))
     DEVICES.append((name + "C", "c", (y, "vss"), {"w": cw, "l": cw}, why))
 
 
 # sizes (tuned with benches/blocks/clkgen.sp, see docs/notes/timing.md)
 DRV_N, DRV_P = "5u", "10u"        # output drivers, 0.5 pF each
 PRE_N, PRE_P = "1.5u", "3u"       # pre-drivers (inverter or TG), taper about 3
-RD_L, CD_W = "17u", "3.6u"        # D1 (d1, d2): rhigh 0.5u x RD_L (about 50 kohm), MIM CD_W square
-RG_L, CG_W = "17u", "5.7u"        # D2 (non-overlap gap): rhigh 0.5u x RG_L, MIM CG_W square
+# The delay resistors are rppd (260 ohm/sq), 0.5u x 98u, about 50.5 kohm at tt, the value of the
+# first cut's rhigh 0.5u x 17u: with rhigh there, the whole-circuit transient stopped with 'timestep
+# too small' at the D2 edge (docs/design-notes.md, 5).
+RD_L, CD_W = "98u", "3.6u"        # D1 (d1, d2): rppd 0.5u x RD_L (about 50 kohm), MIM CD_W square
+RG_L, CG_W = "98u", "5.7u"        # D2 (non-overlap gap): rppd 0.5u x RG_L, MIM CG_W square
 
 inv("I0", "clk", "ckb0", "1u", "2u", "input inverter: small load on the 50 ohm CLK line")
 inv("I1", "ckb0", "ck", "1u", "2u", "second input inverter: ck, drives the delay line")

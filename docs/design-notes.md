@@ -34,3 +34,24 @@ the run that made them (bench, corner; all on the schematic with estimated wire 
    below a few kHz) and keeps the Rb refresh switches closed in its p2 AC state (a high-pass corner
    near 3 MHz on the class AB coupling, a tenth of the p2 crossover or less). Both departures from
    the architecture's bench description are listed in signoff/pending (stab-r4-holds).
+5. **Whole-circuit transient stopped with 'timestep too small' (node refp).** mod_dc stopped at
+   tt (4.31 us, reltol 1e-3), at ss_cold (25.2 us) and at tt mismatch seed 3 (1.87 us, reltol 1e-4,
+   trtol 20). Each time the largest last-step changes were in clkgen's second delay stage
+   (ck2 and the internal nodes of its rhigh), at the edge that starts p1 or p2; the node that
+   ngspice names (refp) was a bystander. Relaxed tolerances (vntol, abstol), rshunt = 1e11,
+   trap integration or another trtol moved the stop or hid it in one case and not in another. With
+   the two clkgen delay resistors replaced by ideal resistors of the same value the ss_cold case
+   ran through, and so it did with the kit's rppd in their place. Fix: clkgen's delay resistors
+   are rppd 0.5u x 98u (about 50.5 kohm at tt, the value of the first cut's rhigh 0.5u x 17u);
+   blocks/clkgen.sp afterwards: gaps 2.30 to 3.80 ns, p1d/p2d delays 1.42 to 2.27 ns, widths at
+   least 91.6 ns over the four corners (before: gaps 2.29 to 4.57 ns). Cause not proven beyond
+   this: the kit's rhigh (r3_cmc) sees the full supply across it on each edge there.
+6. **mod_dc.py counted 317 cycles of 320.** With the power-up ramp, CLK's first highs stay below
+   VDDA/2, so counting CLK falls lost the first three cycles and the figure was refused. Fix: the
+   post-script numbers cycles by time from the deck's first CLK rise; a test ramps CLK the same
+   way (tests/test_scripts.py).
+7. **startup refused every corner but one ('BS toggled 0 times after the common modes settled').**
+   The post-script read the common modes at every time point, so the switching spikes of each
+   cycle were "more than 50 mV off" up to the end of the record. Fix: it reads both common modes
+   and BS once a cycle at the CLK fall (end of p1, both integrators holding); the first full run's
+   records then give 10.46 to 10.85 us over the four corners (limit 12.5 us).
