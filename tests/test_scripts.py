@@ -167,14 +167,14 @@ def test_startup_post_fails_when_never_settled(tmp_path):
 
 def test_schematics_match_their_tables():
     """Each committed .sch is what tools/mksch.py writes from its table in cells/src."""
-    for src in sorted((ROOT / "cells" / "src").glob("*.py")):
+    for src in sorted((ROOT / "cells" / "src").glob("[!_]*.py")):
         sch = ROOT / "cells" / f"{src.stem}.sch"
         assert sch.exists(), f"{sch} missing: run make schematics"
         assert sch.read_text() == mksch.schematic(src.stem), f"{sch.name} is stale: run make schematics"
 
 
 def test_every_device_has_a_reason():
-    for src in sorted((ROOT / "cells" / "src").glob("*.py")):
+    for src in sorted((ROOT / "cells" / "src").glob("[!_]*.py")):
         mod = mksch.load(src.stem)
         for name, kind, pins, params, why in mod.DEVICES:
             assert len(why.strip()) > 10, f"{src.stem}.{name}: no reason given for its size"

@@ -35,6 +35,9 @@ RHIGH_VALUE = ('\\\\"expr_eng(  ( 1.6e-4 / @w + 1360.0 * ( (@b + 1)* @l + ( 1.08
 
 
 def load(cell):
+    """The cell's table module; cells/src is on the path, for the tables' shared helpers (_*.py)."""
+    if str(ROOT / "cells" / "src") not in sys.path:
+        sys.path.insert(0, str(ROOT / "cells" / "src"))
     spec = importlib.util.spec_from_file_location(cell, ROOT / "cells" / "src" / f"{cell}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)

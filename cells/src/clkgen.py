@@ -18,24 +18,9 @@ PORTS = {"clk": "in", "p1": "out", "p1b": "out", "p1d": "out", "p1db": "out",
 DEVICES = []
 
 
-def inv(name, a, y, wn, wp, why, ngn=1, ngp=1):
-    DEVICES.append((name + "N", "n", (y, a, "vss", "vss"), {"w": wn, "l": "0.45u", "ng": ngn}, why))
-    DEVICES.append((name + "P", "p", (y, a, "vdda", "vdda"), {"w": wp, "l": "0.4u", "ng": ngp}, why))
+from _gates import gates  # inv, nand, tg: shared with the other logic cells
 
-
-def nand(name, a, b, y, wn, wp, why):
-    # series NMOS: a at the output side, b at the ground side
-    x = name.lower() + "_x"
-    DEVICES.append((name + "NA", "n", (y, a, x, "vss"), {"w": wn, "l": "0.45u"}, why))
-    DEVICES.append((name + "NB", "n", (x, b, "vss", "vss"), {"w": wn, "l": "0.45u"}, why))
-    DEVICES.append((name + "PA", "p", (y, a, "vdda", "vdda"), {"w": wp, "l": "0.4u"}, why))
-    DEVICES.append((name + "PB", "p", (y, b, "vdda", "vdda"), {"w": wp, "l": "0.4u"}, why))
-
-
-def tg(name, a, y, wn, wp, why):
-    # always-on transmission gate: a delay matched to one inverter, no inversion
-    DEVICES.append((name + "N", "n", (y, "vdda", a, "vss"), {"w": wn, "l": "0.45u"}, why))
-    DEVICES.append((name + "P", "p", (y, "vss", a, "vdda"), {"w": wp, "l": "0.4u"}, why))
+inv, nand, tg = gates(DEVICES)
 
 
 def rc(name, a, y, rl, cw, why):

@@ -16,22 +16,9 @@ PORTS = {"q": "in", "qb": "in", "p2d": "in", "rp": "out", "rpb": "out", "rn": "o
 DEVICES = []
 
 
-def inv(name, a, y, wn, wp, why, ngn=1, ngp=1):
-    DEVICES.append((name + "N", "n", (y, a, "vss", "vss"), {"w": wn, "l": "0.45u", "ng": ngn}, why))
-    DEVICES.append((name + "P", "p", (y, a, "vdda", "vdda"), {"w": wp, "l": "0.4u", "ng": ngp}, why))
+from _gates import gates  # inv, nand, tg: shared with the other logic cells
 
-
-def nand(name, a, b, y, wn, wp, why):
-    x = name.lower() + "_x"
-    DEVICES.append((name + "NA", "n", (y, a, x, "vss"), {"w": wn, "l": "0.45u"}, why))
-    DEVICES.append((name + "NB", "n", (x, b, "vss", "vss"), {"w": wn, "l": "0.45u"}, why))
-    DEVICES.append((name + "PA", "p", (y, a, "vdda", "vdda"), {"w": wp, "l": "0.4u"}, why))
-    DEVICES.append((name + "PB", "p", (y, b, "vdda", "vdda"), {"w": wp, "l": "0.4u"}, why))
-
-
-def tg(name, a, y, wn, wp, why):
-    DEVICES.append((name + "N", "n", (y, "vdda", a, "vss"), {"w": wn, "l": "0.45u"}, why))
-    DEVICES.append((name + "P", "p", (y, "vss", a, "vdda"), {"w": wp, "l": "0.4u"}, why))
+inv, nand, tg = gates(DEVICES)
 
 
 for s, d in (("p", "q"), ("n", "qb")):
