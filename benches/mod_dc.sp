@@ -41,10 +41,10 @@ xdut vdda 0 vddd inp inn refp refn ibias clk bs notad2
 * BS load: one sg13g2_stdcell input
 xload bsbuf bs vddd 0 sg13g2_buf_1
 * A DC operating point of this clocked circuit (latches, floating summing nodes and gates) is not
-* defined, hence the power-up from 0 V (uic). reltol = 1e-4: at the default 1e-3 the run stops
-* with 'timestep too small' (tt, cycle 22); trtol = 20 loosens only the truncation-error step
-* control, which a 1% DC figure does not need tight (docs/design-notes.md).
-.options method=gear reltol=1e-4 trtol=20
+* defined, hence the power-up from 0 V (uic). reltol = 1e-4 with ngspice's default trtol: at
+* reltol = 1e-3, or with trtol = 20, runs stop with 'timestep too small' at a clock edge
+* (docs/design-notes.md, 5).
+.options method=gear reltol=1e-4
 .tran 0.2n {10n + ncyc*tclk} 0 1n uic
 * mean power from VDDA over the last 256 cycles (IBIAS comes from VDDA here, so it is counted)
 .meas tran ivdda_avg avg i(vdda) from={10n + 64*tclk} to={10n + ncyc*tclk}

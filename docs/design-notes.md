@@ -19,9 +19,8 @@ the run that made them (bench, corner; all on the schematic with estimated wire 
    cycles anyway, and the startup bench measures how long the start takes.
 3. **Simulation time.** With the first-cut cells, a 20-cycle cut of mod_dc at tt took about 105 s
    a run at reltol = 1e-4 and 53 s at ngspice's default reltol = 1e-3; 40 cycles at the default
-   took 103 s, of which 84 s was matrix load (the PSP devices dominate). The 320-cycle
-   mod_dc therefore runs at the default reltol; benches that resolve small errors (settle,
-   offset) set a tighter one in their own `.options`.
+   took 103 s, of which 84 s was matrix load (the PSP devices dominate). The default reltol did
+   not hold up (item 5): the whole-circuit decks run at reltol = 1e-4.
 4. **stab: 1 TOhm holds and floating class AB gates.** The architecture's stab bench holds the
    floating nodes with 1 TOhm and lets the class AB gates float in p2. Tried here (tools/gen/
    gen_stab.py variants, tt): with 1 TOhm holds (and gmin = 1e-15) the operating point came out
@@ -35,17 +34,23 @@ the run that made them (bench, corner; all on the schematic with estimated wire 
    near 3 MHz on the class AB coupling, a tenth of the p2 crossover or less). Both departures from
    the architecture's bench description are listed in signoff/pending (stab-r4-holds).
 5. **Whole-circuit transient stopped with 'timestep too small' (node refp).** mod_dc stopped at
-   tt (4.31 us, reltol 1e-3), at ss_cold (25.2 us) and at tt mismatch seed 3 (1.87 us, reltol 1e-4,
-   trtol 20). Each time the largest last-step changes were in clkgen's second delay stage
-   (ck2 and the internal nodes of its rhigh), at the edge that starts p1 or p2; the node that
-   ngspice names (refp) was a bystander. Relaxed tolerances (vntol, abstol), rshunt = 1e11,
-   trap integration or another trtol moved the stop or hid it in one case and not in another. With
-   the two clkgen delay resistors replaced by ideal resistors of the same value the ss_cold case
-   ran through, and so it did with the kit's rppd in their place. Fix: clkgen's delay resistors
-   are rppd 0.5u x 98u (about 50.5 kohm at tt, the value of the first cut's rhigh 0.5u x 17u);
-   blocks/clkgen.sp afterwards: gaps 2.30 to 3.80 ns, p1d/p2d delays 1.42 to 2.27 ns, widths at
-   least 91.6 ns over the four corners (before: gaps 2.29 to 4.57 ns). Cause not proven beyond
-   this: the kit's rhigh (r3_cmc) sees the full supply across it on each edge there.
+   tt (4.31 us, reltol 1e-3), and, with reltol 1e-4 and trtol = 20 (loosened to save time), at
+   ss_cold (25.2 us, then 9.8 us) and at tt mismatch seed 3 (1.87 us). Each time the last steps
+   were growing (0.2 to 0.5 ns) on the slow RC ramp of clkgen's second delay stage, just before
+   the edge that starts p1 or p2; the node that ngspice names (refp) was a bystander. Changing
+   anything (a 1 fF wire load elsewhere, ideal parts in the delay stage, other tolerances) moved
+   the stop or hid it, so single runs proved nothing. Counted instead: 25-cycle runs of mod_dc at
+   ss_cold with eight different 1 fF perturbations of one wire load: with trtol = 20, 4 of 8 and
+   then 2 of 8 stopped; with ngspice's default trtol (7), 0 of 8 and 0 of 8; with trtol = 20 and
+   a 0.2 ns maximum step, 0 of 8. Cause: the loosened truncation-error control let the step grow
+   too long into the edge. Fix: the whole-circuit decks use reltol = 1e-4 with the default trtol
+   (mod_dc about 27 min a run at tt on a loaded machine; startup and offset had it already).
+   On the way, clkgen's two delay resistors were moved from rhigh (0.5u x 17u) to rppd (0.5u x
+   98u, about the same 50.5 kohm at tt) on the suspicion that the rhigh model was at fault; that
+   suspicion did not hold (the rppd version stopped too, at trtol = 20), but the rppd version
+   keeps its timing in a narrower band over the corners (blocks/clkgen.sp: gaps 2.30 to 3.80 ns
+   against 2.29 to 4.57 ns with rhigh; p1d/p2d delays 1.42 to 2.27 ns; widths at least 91.6 ns),
+   so it stays.
 6. **mod_dc.py counted 317 cycles of 320.** With the power-up ramp, CLK's first highs stay below
    VDDA/2, so counting CLK falls lost the first three cycles and the figure was refused. Fix: the
    post-script numbers cycles by time from the deck's first CLK rise; a test ramps CLK the same
