@@ -57,43 +57,7 @@ ota2 45.6 uA, bias cell 10.9 uA plus the 10 uA IBIAS: 170.6 uA, 0.563 mW. ota1 i
 
 ## Design failures met (what, cause, fix)
 
-1. ota_dc did not converge ('gmin stepping failed', 'timestep too small'): the differential servo
-   had a gain of 1e3 around an OTA of gain 2000. Fix: servo gain 1 (the OTA's gain closes the loop;
-   gain is still d(vod)/d(vid) exactly).
-2. PMOS output sources nearly in triode (Vsd 0.31 V at tt): vbpc diode too strong. Fix: vbpc diode
-   0.6u -> 0.4u (Vsd about 0.4 V tt); vbnc diode 0.3u/4u -> 0.3u/6u (folding nodes 0.44 -> 0.61 V).
-3. First transient: the pulse sources for p1 had PW = T - 1 ns, so p1 stayed low after cycle 0.
-   Fix: written out the timing (p1 high 0..92 ns, p2 96.5..188.8 ns, mid-edge).
-4. Output CM drifted to 1.79 V (vcmo was pulled to 1.79 V and vcmi to 1.36 V): the divider taps
-   (244 kOhm at 3 uA) could not hold against the CS1 right plates' charge while the summing nodes'
-   CM settled; a slow loop vcmo -> output CM -> summing nodes -> vcmi -> vcmo. Fixes: string at
-   12 uA (61 kOhm at vcmi), and .ic for every floating node (summing nodes, vcmfb, outputs, the
-   shorted CD2 plates) so the operating point converges (it had fallen back to a transient op).
-5. CM offset 50 to 85 mV above vcmo: charge injection of the unit switches into Cr (50 fF) and
-   vcmfb. Fixes: antiphase dummy switches on vcmfb (takes up the p2-opening charge), Cr 50 -> 150 fF
-   and Cc 150 -> 100 fF; the Rb refresh switches 1u -> 0.3u wide (floating-gate droop in p2 was
-   13 mV). Result: about 5 mV (p1) / 12 mV (p2) at tt.
-6. NMOS class AB coupling 0.33 of the input gm (limit 0.3): sink 12 units at Cb 152 fF. Fix: sink
-   10 units, CMFB device 11 units, Cb 120 fF (about 0.27).
-7. stab: `meas ... find EXPR` is not accepted in a .control block (needs a vector), and a vector
-   made in the tran plot is gone after `op`. Fix: vectors first, values carried across plots as
-   strings (`set`), and values at times taken by indexing instead of meas (meas prints its result as
-   a `name = number` line, which reads as a figure).
-8. stab .op did not converge (gmin and source stepping failed, then a 'transient op' with the output
-   CM 0.48 V low, caught by the 50 mV check): (a) 1 TOhm holds are the size of gmin; (b) the class AB
-   gates in p2 have no DC path but the refresh switches' leakage and have no pins on the OTA cell.
-   Fixes: holds of 1 GOhm (T moves only below a few kHz); the holds are E/B sources that keep each
-   capacitor's stored voltage (summing node = output - CI voltage, vcmfb = output CM - Cc voltage) so
-   the DC loops stay closed; the p2 AC state keeps the Rb refresh switches closed (gates at their bias,
-   within a few mV of the transient's floating values; an Rb*(Cb+Cgs) corner near 3 MHz, a tenth of
-   the crossover or less).
-9. stab transient with the DAC alternating rp, rn left v2 drifting by -1/12 V every two cycles (at
-   u = 0), -0.59 V after 14 cycles, near the edge of the gain row's range. Fix: DAC pattern rp, rn, rn,
-   rp, which keeps v1 and v2 within +-1/6 V.
-10. ota2's NMOS class AB coupling came out at 0.30 of its input gm (Cb 46 fF; tt .op: sink gm 74 uS,
-   Cgg 26 fF, input gm 158 uS). Fix: Cb 41 fF (0.29 by the same estimate, not re-measured).
-11. The CMFB's bottom-plate wire loads were still those of the first sizes (7.5 fF on the outputs,
-   2.5 fF on Cr); set to 5% of the final MIMs (5 fF, 7.5 fF) before the final runs.
+Moved to docs/design-notes.md.
 
 ## Start-up (scratch copy of the lead's benches/offset.sp with CM saves, tt, uic from 0 V)
 

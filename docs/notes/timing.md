@@ -22,7 +22,21 @@ inside the cells), 2026-12-23.
   four 1u reset PMOS), two equal inverters on each output (op -> sp, on -> sn), NAND SR latch.
 - **outinv**: the lead's draft, unchanged (PMOS 4u ng=2, NMOS 1u): meets its checks.
 
-## Figures (bench, corner: value)
+## clkgen after its delay resistors moved to rppd
+
+The tables below are of the first cut, whose delay resistors were rhigh 0.5u x 17u. They are now
+rppd 0.5u x 98u (docs/design-notes.md, 5). blocks/clkgen.sp with them (schematic, 0.5 pF loads):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gap12_ns | 2.95 | 3.43 | 3.80 | 2.30 |
+| gap21_ns | 2.93 | 3.53 | 3.68 | 2.31 |
+| d1_ns | 1.80 | 2.02 | 2.27 | 1.45 |
+| d2_ns | 1.75 | 2.03 | 2.16 | 1.42 |
+| p1_width_ns | 93.03 | 92.16 | 91.85 | 94.01 |
+| p2_width_ns | 92.85 | 92.15 | 91.56 | 93.83 |
+
+## Figures of the first cut (bench, corner: value)
 
 clkgen.sp (0.5 pF on each output; CLK through 50 ohm, 1 ns edges; cycles 3 and 4):
 
@@ -97,26 +111,5 @@ cells.spice beside the listed cells ("Schematic of outinv, sg13g2_buf_1"), and t
 
 ## Design failures and fixes
 
-1. comp.sp tt, first cut: q = 1 in every cycle whatever the input sign (2 mV). Cause: the SR
-   latch's NAND inputs loaded op and on differently with the latch state (channel formed under one
-   NAND input, not the other), a memory larger than 2 mV. Fix: two equal inverters on each
-   StrongARM output before the latch; then +-1 mV alternating decides right at all corners.
-2. clkgen.sp ss_cold, version with long-channel delay inverters (0.5u/3u, 0.5u/8.5u): operating
-   point failed (gmin, source stepping and the transient op all failed). Fix 1: delays as
-   inverter - rhigh - cap_cmim - inverter; then the transient op passed but gmin and source stepping
-   still failed at ss_cold (-40 C, 3.0 V) and plain Newton failed at 27 C. Cause (found by breaking
-   the loop): the cross-coupled feedback (p1db, p2db back into the NANDs) is a positive loop, a
-   latch for Newton. Fix 2: feed-forward generator (ck, ck1 = ck + D1, ck2 = ck1 + D2 into four
-   NANDs, no loop); non-overlap comes from D2, measured 2.29 ns or more at every corner.
-3. clkgen.sp, first feed-forward cut: p1d rose 40 ps before p1 (tt). The late input (ck2) was on
-   the NAND's output-side NMOS for p1; swapped (late input at the ground side for p1, at the output
-   side for p1d): p1d now rises 31 to 43 ps after p1, p2d 2 to 5 ps after p2.
-4. clkgen.sp, gap12 and gap21 differed by 0.5 ns at ss_cold (4.23 / 4.76): the RC-restoring
-   inverter's threshold was below vdda/2 (0.5u/1u). 0.5u/1.5u overshot (4.53 / 4.36); 0.5u/1.2u
-   gives 4.36 / 4.57.
-5. Start-up hazard (found by reading the comp .op): the .op leaves the SR latch at q = qb = 1.17 V
-   (tt; 1.09 V ss_cold, 1.20 V ff_cold) while p2d is high from t = 0, so a plain NAND on q, qb would
-   turn rp and rn partly on together. Fix: skewed input inverters in daclogic; daclogic.sp x2
-   (q = qb ramped to 0.4 vdd) keeps rp, rn under 0.1 mV at every corner.
-6. Bench bugs (no design effect): `${s}` is not expanded in an ngspice control block (daclogic.sp
-   rewritten without the loop); a `let x` vector shadowed node x in `v(x)` (outinv.sp, node renamed).
+Moved to docs/design-notes.md.
+
