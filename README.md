@@ -23,6 +23,12 @@ of a sinc3 decimator (not built yet).
 
 ## Results
 
+Every row of the locked limits (signoff/notad2.limits.toml), with the figure that `signoff run`
+measured at each corner in the CI run named below. All transistor figures are on the schematic
+with estimated wire loads (no layout yet); model and logic rows are pending because those parts
+are not built yet. "met" and "unmet" are the sign-off's verdicts on the row; "pending" rows
+stand in signoff/pending with their reason.
+
 RESULTS_TABLE
 
 ## Running it

@@ -130,3 +130,11 @@ From the blocks' own benches (docs/notes/timing.md has their figures).
    (q = qb ramped to 0.4 vdd) keeps rp, rn under 0.1 mV at every corner.
 6. Bench bugs (no design effect): `${s}` is not expanded in an ngspice control block (daclogic.sp
    rewritten without the loop); a `let x` vector shadowed node x in `v(x)` (outinv.sp, node renamed).
+
+## Ports and structure
+
+No port of the architecture changed. integ1 and integ2 are each a thin wrapper around an inner
+subcircuit (integ1_core, integ2_core) that brings out the OTA's outputs, the summing nodes, vcmfb
+and the refresh-switch controls, so that the stab bench can break the loops at the OTA outputs and
+hold the floating nodes; the wrappers only join those pins (oap to outp, rf to p1, and so on).
+Junction areas: no netlist gives as/ad; the kit's MOS subcircuit computes them from w and ng.
