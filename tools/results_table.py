@@ -46,7 +46,11 @@ def main(run=ROOT / "build" / "signoff" / "notad2"):
             if not vals:
                 samples = [v for w, vs in values.get(name, {}).items() if w.startswith(c) for v in vs]
                 vals = samples
-            if not vals:
+            stat = [w for w in values.get(name, {}) if w.startswith(c + ",") and "sigma" in w]
+            if stat:
+                vals = values[name][stat[0]]
+                cells.append(f"{min(vals):.4g} to {max(vals):.4g} ({stat[0].split(', ', 1)[1]}: mean -+ 3 sigma)")
+            elif not vals:
                 cells.append("")
             elif len(vals) == 1:
                 cells.append(f"{vals[0]:.4g}")

@@ -29,7 +29,47 @@ with estimated wire loads (no layout yet); model and logic rows are pending beca
 are not built yet. "met" and "unmet" are the sign-off's verdicts on the row; "pending" rows
 stand in signoff/pending with their reason.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
+|---|---|---|---|---|---|---|---|---|
+| settle | settle.err_pct | max 0.05 % | 0.000188 | 0.0004708 | 0.002681 | 1.379e-05 | schematic | met |
+| ota1_gain | ota_dc.gain1_min_db | min 60 dB | 78.37 | 77.42 | 77.32 | 78.41 | schematic | met |
+| ota2_gain | ota_dc.gain2_min_db | min 60 dB | 76.73 | 75.43 | 75.6 | 76.62 | schematic | met |
+| power | mod_dc.power_mw | max 1 mW | 0.6778 |  |  |  | schematic | met |
+| function_tt | mod_dc.err_pct | max 1 %FS | 0.0121 |  |  |  | schematic | met |
+| function | mod_dc.err_pct | max 1 %FS | 0.0121 | 0.0121 | 0.0242 | 0 | schematic | met |
+| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.1332 to 0.2665 (4 seeds) |  |  |  | schematic | met |
+| offset | offset.vos_mv | reported mV | -7.013 to 5.528 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | schematic | reported |
+| ota1_pm | stab.pm1_deg | min 60 deg | 84.11 | 84.67 | 87 | 81.5 | schematic | met |
+| ota2_pm | stab.pm2_deg | min 60 deg | 78.24 | 77.49 | 78.73 | 77.48 | schematic | met |
+| cmfb1_pm | stab.pmcm1_deg | min 45 deg | 85.83 | 85.83 | 87.84 | 84.36 | schematic | met |
+| cmfb2_pm | stab.pmcm2_deg | min 45 deg | 79.82 | 78.44 | 80.01 | 79.35 | schematic | met |
+| startup | startup.settled_us | max 12.5 us | 10.65 | 10.65 | 10.85 | 10.46 | schematic | met |
+| agreement | model.agree_pct | max 3 % |  |  |  |  | model | pending: model row: the model is not built yet |
+| sndr | model.sndr_db | min 78 dB |  |  |  |  | model | pending: model row: the model is not built yet |
+| hd3 | model.hd3_dbc | max -85 dBc |  |  |  |  | model | pending: model row: the model is not built yet |
+| dr | model.dr_db | min 90 dB |  |  |  |  | model | not measured (stretch) |
+| decim_bench | decim_tb.failures | max 0 |  |  |  |  |  | pending: logic row: the decimator and its bench are not built yet |
+| decim_checked | decim_tb.words | min 1000 |  |  |  |  |  | pending: logic row: the decimator and its bench are not built yet |
+| decim_reset | decim_reset.unknowns | max 0 |  |  |  |  |  | pending: logic row: the decimator's reset test is not built yet |
+| decim_route | decim_flow.violations | max 0 |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
+| decim_slack_slow | decim_flow.slack_slow_ns | min 0 ns |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
+| decim_slack_fast | decim_flow.slack_fast_ns | min 0 ns |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
+| area | integ1.area_um2 | reported um2 |  |  |  |  |  | not measured (stretch) |
+
+Verdict of that run: OPEN
+
+Run: `bash .ci/run` on a clean clone of main at commit 9a28b69 (the commits after it change only
+docs, the README and tools/results_table.py), 2026-12-23, on this 8-core machine: SIGNOFF OPEN,
+CI time 2540 s (42 min). The table was written from that run's build/signoff/notad2 by
+`python3 tools/results_table.py`. The project's own rows on the leaf cells (clk_gap12,
+clk_gap21, clk_delay1, clk_delay2, clk_p1_width, clk_p2_width, comp_decision, comp_correct,
+dac_overlap, outinv_levels) were met at all four corners in the same run.
+
+Not met or not built: the model rows, the decimator rows, the layout, the budget, the datasheet
+and the four planted faults (signoff/pending). The stab bench departs from design-review R4 in
+two stated ways (signoff/pending, stab-r4-holds). The power is met at 0.678 mW, but clkgen and
+daclogic draw about 0.32 mW against their 0.10 mW line of the architecture's power table
+(docs/notes/timing.md): the 0.34 mW margin pays for it.
 
 ## Running it
 

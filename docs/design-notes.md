@@ -138,3 +138,14 @@ subcircuit (integ1_core, integ2_core) that brings out the OTA's outputs, the sum
 and the refresh-switch controls, so that the stab bench can break the loops at the OTA outputs and
 hold the floating nodes; the wrappers only join those pins (oap to outp, rf to p1, and so on).
 Junction areas: no netlist gives as/ad; the kit's MOS subcircuit computes them from w and ng.
+
+## Run time (design-review R8)
+
+The whole-circuit tt run of mod_dc in the CI run of commit 9a28b69 (schematic, reltol 1e-4, default
+trtol, maximum step 1 ns, only the measured nodes saved): 62.5 us of transient in 1679 s wall
+(07:31:22 to 07:59:21), side by side with seven other mod_dc runs on 8 cores; 263,500 time
+points, mean step 0.237 ns (median 0.016 ns: the steps crowd at the clock edges). The circuit has
+416 MOS counted with their m multiples (ota1 82, ota2 73, clkgen 80, daclogic 32, comp 27, the
+integrators' switches and CMFBs the rest). The whole CI run took 2540 s on 8 cores. On a 2-core
+machine the eight 28-minute mod_dc runs alone would need about 2 hours: over the 240 core-minute
+aim of the architecture, and a risk for CI's 120 minutes there; not yet addressed.
