@@ -14,5 +14,5 @@ loads; no layout exists yet).
 | R5 | start-up bench powered the pins before the supply | startup bench ramps REFP, REFN, the input CM and IBIAS in proportion to VDDA | startup row, every corner | met in the CI run (README) |
 | R6 | bitstream left the chip inverted | one polarity chain: q = 1 when v2p > v2n, q = 1 is y = +1 (rp), outinv driven by qb so BS = q; mod_dc reads BS | function_tt and function rows (mod_dc reads BS); tests/test_scripts.py checks that an inverted BS reads 50% FS | met in the CI run (README) |
 | R7 | integ2's DAC coefficient ambiguous | netlist: CD2/CI2 = 100 fF/600 fF = 1/6 | the model's test reading the ratios from the netlist | model not built yet (pending: model) |
-| R8 | CI-time budget not from a measured rate | the tt whole-circuit run is timed at a 1 ns maximum step, saving only measured nodes | docs/design-notes.md (run time and step of mod_dc at tt) and CI's total time in the README | met in the CI run (README) |
+| R8 | CI-time budget not from a measured rate | the tt whole-circuit run is timed at a 1 ns maximum step, saving only the measured nodes | docs/design-notes.md, Run time: mod_dc at tt 1679 s wall, mean step 0.237 ns; CI 2540 s on 8 cores (README) | recorded; over the 240 core-minute aim on a 2-core machine (open) |
 | R9 | Rb noise line understated | noise of the switched Rb refresh as sampled kT/(Cb+Cgs) | the model's noise breakdown from .noise and kT/C | model not built yet (pending: model) |
