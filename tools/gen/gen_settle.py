@@ -1,6 +1,9 @@
 # Writes benches/settle.sp with clkgen and daclogic (run from the project's root: make generated).
 # The deck is generated: edit this script, not it.
+import os
 import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from _spice import wrap  # noqa: E402
 T = 195.3125
 N = 10            # measured cycle
 HOLD = 2000.0     # p2 hold of copy b, ns
@@ -11,13 +14,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "benches/settle.sp"
 U = float(sys.argv[2]) if len(sys.argv) > 2 else 0.0
 def pwl(name, n1, pts):
     toks = [f"{t:.4f}n {'{vdd}' if lv else '0'}" for t, lv in pts]
-    out, cur = [], f"{name} {n1} 0 pwl("
-    for tok in toks:
-        if len(cur) + len(tok) > 95:
-            out.append(cur); cur = "+ "
-        cur += tok + " "
-    out.append(cur.rstrip() + ")")
-    return "\n".join(out)
+    return wrap(f"{name} {n1} 0 pwl(", toks)
 def clk(hold):
     pts = [(0, 1)]
     for k in range(N + 1):

@@ -1,5 +1,9 @@
 # Writes benches/stab.sp (run from the project's root: make generated).
 # The deck is generated: edit this script, not it.
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from _spice import wrap  # noqa: E402
 T = 195.3125
 K = 15                         # cycle whose p1 and p2 give the operating points (rp in its p2)
 t_p1 = K * T + 90.0            # end of p1 of cycle K
@@ -57,13 +61,7 @@ def dacpwl(name, node, on_set, inv):
             t0 = k * T
             pts += [(t0 + 96.0, 0), (t0 + 97.0, 1), (t0 + 190.3, 1), (t0 + 191.3, 0)]
     toks = [f"{t:.4f}n {('{vdd}' if (lv ^ inv) else '0')}" for t, lv in pts]
-    out, cur = [], f"{name} {node} 0 dc {'{vdd}' if inv else 0} pwl(0 {'{vdd}' if inv else '0'} "
-    for tok in toks:
-        if len(cur) + len(tok) > 95:
-            out.append(cur); cur = "+ "
-        cur += tok + " "
-    out.append(cur.rstrip() + ")")
-    return "\n".join(out)
+    return wrap(f"{name} {node} 0 dc {'{vdd}' if inv else 0} pwl(0 {'{vdd}' if inv else '0'} ", toks)
 DAC = "\n".join([dacpwl("vrp", "rp", (0, 3), 0), dacpwl("vrpb", "rpb", (0, 3), 1),
                  dacpwl("vrn", "rn", (1, 2), 0), dacpwl("vrnb", "rnb", (1, 2), 1)])
 L[-1] = L[-1].replace("{DAC}", DAC)
