@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Post-script of the mod_dc bench: reads BS and CLK that the deck wrote (mod_dc_bs.txt in
-$SIGNOFF_DIR), samples BS at each CLK falling edge (mid-cycle, as the decimator does), numbers
-the cycles by time from the deck's first CLK rise (T0; CLK is too low to cross VDDA/2 in the first
-cycles of the power-up ramp), and prints err_pct: the triangular-weighted average of the last 256 of 320 bits (1 is +1, 0 is -1) against
-the applied input of 0.25 of full scale, in % of full scale. Exits non-zero if the record is
-short or a bit is not a clean logic level."""
 import os
 import sys
 
@@ -37,10 +31,18 @@ def triangular_average(bits):
     return float(np.sum(w * y) / np.sum(w))
 
 
+def setting(name):
+    """A value that signoff gives in the environment; a missing one stops the script."""
+    value = os.environ.get(name, "")
+    if not value:
+        sys.exit(f"mod_dc.py: {name} is not set")
+    return value
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    folder = setting("SIGNOFF_DIR")
+    vdd = float(setting("SIGNOFF_VDD"))
+    vddd = float(setting("SIGNOFF_VDDD"))
     data = np.loadtxt(os.path.join(folder, "mod_dc_bs.txt"))
     t, bs, clk = data[:, 0], data[:, 1], data[:, 3]
     bits = bits_at_clock_falls(t, bs, clk, vdd, vddd)

@@ -1,8 +1,4 @@
-mod_dc: notad2 whole circuit on transistors, 320 cycles at a DC input of 0.25 of full scale
-* Rows: function_tt, function, function_mismatch (mod_dc.err_pct) and power (mod_dc.power_mw).
-* The bitstream is read from BS on VDDD (design-review R6), loaded by one sg13g2_stdcell input,
-* and sampled at mid-cycle (CLK's falling edge, as the decimator does) by benches/mod_dc.py,
-* which prints err_pct from triangular weights over the last 256 of the 320 cycles.
+mod_dc: notad2 whole circuit, 320 cycles at a DC input of 0.25 of full scale
 .include $ROOT/netlist/cmfb.spice
 .include $ROOT/netlist/integ1.spice
 .include $ROOT/netlist/integ2.spice
@@ -43,7 +39,9 @@ xload bsbuf bs vddd 0 sg13g2_buf_1
 * A DC operating point of this clocked circuit (latches, floating summing nodes and gates) is not
 * defined, hence the power-up from 0 V (uic). reltol = 1e-4 with ngspice's default trtol: at
 * reltol = 1e-3, or with trtol = 20, runs stop with 'timestep too small' at a clock edge
-* (docs/design-notes.md, 5).
+* (doc/design-notes.md, 5). Trapezoidal integration with a 2 ns step was a third faster on the
+* schematic but stopped the same way at ss_cold on the extracted integ1 (doc/design-notes.md, Run
+* time), so the whole-circuit decks stay on gear.
 .options method=gear reltol=1e-4
 .tran 0.2n {10n + ncyc*tclk} 0 1n uic
 * mean power from VDDA over the last 256 cycles (IBIAS comes from VDDA here, so it is counted)

@@ -1,9 +1,4 @@
-offset: input-referred offset of the first integrator, zero input, alternating bits, 48 cycles
-* Row: offset (offset.vos_mv), reported only, ten fixed mismatch seeds at tt.
-* integ1 with clkgen, bias and daclogic, loaded by integ2. The bits q, qb come from the bench
-* and alternate each cycle, so the reference terms cancel over every two cycles and v1 drifts
-* by 2*a1*vos per two cycles: vos = (v1(48) - v1(16)) / (a1 * 32), a1 = CS1/CI1 = 1/6.
-* The first 16 cycles let the supply ramp, the bias and the common modes settle.
+offset: input-referred offset of the first integrator, zero input, alternating bits
 .include $ROOT/netlist/cmfb.spice
 .include $ROOT/netlist/integ1.spice
 .include $ROOT/netlist/integ2.spice
@@ -36,11 +31,15 @@ bqb qb 0 v = (1 - v(q_u)) * v(vdda)
 xbias ibias ib1 ib2 vcmi vcmo vdda 0 bias
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdda 0 clkgen
 xdac q qb p2d rp rpb rn rnb vdda 0 daclogic
-xi1 inp inn refp refn v1p v1n vcmi vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb vdda 0 integ1
-xi2 v1p v1n refp refn v2p v2n vcmi vcmo ib2 p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb vdda 0 integ2
+xi1 inp inn refp refn v1p v1n vcmi vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb vdda 0
++ v1p v1n s1p s1n cm1 p1 p1b integ1
+xi2 v1p v1n refp refn v2p v2n vcmi vcmo ib2 p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb vdda 0
++ v2p v2n s2p s2n cm2 l2sp l2sn l2dp l2dn p1 p1b integ2
 .options method=gear reltol=1e-4
 .tran 0.2n {10n + 49*tclk} 0 1n uic
-* v1 late in p1 (integ1 holding) of cycles 16 and 48
+* v1 late in p1 of cycles 16 and 48
+* The bits alternate, so the reference terms cancel over two cycles and v1 drifts by a1*vos a
+* cycle. The first 16 cycles let the supply, the bias and the common modes settle.
 .meas tran v1p_16 find v(v1p) at={10n + 16*tclk + 0.45*tclk}
 .meas tran v1n_16 find v(v1n) at={10n + 16*tclk + 0.45*tclk}
 .meas tran v1p_48 find v(v1p) at={10n + 48*tclk + 0.45*tclk}

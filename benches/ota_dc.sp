@@ -1,8 +1,4 @@
-* ota_dc: DC gain of ota1 and ota2 with their integrators' loads, least value over -0.6..+0.6 V vod
-* Bias from the bias cell fed by the bench IBIAS. Rb switches closed as in p1 (rf = VDDA, rfb = 0).
-* Bench fixtures (ideal, outside the IP): a differential-input servo per OTA (E source, gain 1: the OTA's own gain closes the loop)
-* that sets vid so that vod follows the swept target vodt, and a common-mode servo on vcmfb that
-* holds the output common mode at vcmo. gain = d(vod)/d(vid) along the sweep.
+ota_dc: DC gain of ota1 and ota2 with their integrators' loads, least value over +-0.6 V output
 vdd vdda 0 {vdd}
 iib vdda ibias 10u
 rib vdda ibias 10meg
@@ -10,12 +6,18 @@ xb ibias ib1 ib2 vcmi vcmo vdda 0 bias
 vrf rf 0 {vdd}
 vrfb rfb 0 0
 vt vodt 0 0
+* SERVOS
+* Bench fixtures. The differential servo has gain 1, so the OTA's own gain closes the loop, and
+* gain = d(vod)/d(vid) along the sweep. The common-mode servo on vcmfb is bounded to +-0.5 V
+* about vbcm (slope 5 at the target): unbounded, it left gmin and source stepping failing at
+* ss_cold and the operating point came from the transient fallback.
+
 * ota1 with fixtures
 e1d vid1 0 vodt vod1 1
 e1o vod1 0 o1p o1n 1
 e1p i1p vcmi vid1 0 0.5
 e1n i1n vcmi vid1 0 -0.5
-e1c cm1 0 value={v(vbcm1) + 5*((v(o1p)+v(o1n))/2 - v(vcmo))}
+e1c cm1 0 value={v(vbcm1) + 0.5*tanh(10*((v(o1p)+v(o1n))/2 - v(vcmo)))}
 x1 i1p i1n o1p o1n cm1 vbcm1 ib1 rf rfb vdda 0 ota1
 * ota1 load: integ1's loads are capacitors, which leave the DC gain as it is; 0.85 pF per side stands
 * for CI1 in series with CS1 + Cin, CS2, the CMFB caps and the wiring
@@ -26,7 +28,7 @@ e2d vid2 0 vodt vod2 1
 e2o vod2 0 o2p o2n 1
 e2p i2p vcmi vid2 0 0.5
 e2n i2n vcmi vid2 0 -0.5
-e2c cm2 0 value={v(vbcm2) + 5*((v(o2p)+v(o2n))/2 - v(vcmo))}
+e2c cm2 0 value={v(vbcm2) + 0.5*tanh(10*((v(o2p)+v(o2n))/2 - v(vcmo)))}
 x2 i2p i2n o2p o2n cm2 vbcm2 ib2 rf rfb vdda 0 ota2
 * ota2 load: likewise capacitive (CI2 in series with CS2 + CD2, CMFB caps, comparator, wiring)
 c2p o2p 0 0.3p

@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Post-script of the startup bench: reads startup_w.txt from $SIGNOFF_DIR and prints settled_us.
-
-Both integrators' output common modes and BS are read once a cycle, at each CLK fall (the end of
-p1, when both integrators hold and the decimator samples BS), with CLK's threshold at half the
-ramping VDDA. settled_us is the time of the first such instant from which on every sample of both
-common modes lies within 50 mV of VDDA/2 (the bias block's vcmo at full supply) and after which BS
-toggles at least four times. Prints nothing for the figure, and exits 1, if that never happens in
-the record."""
 import os
 import sys
 
@@ -40,10 +32,18 @@ def settled_time(times, cm1, cm2, bs, target, vddd):
     return times[first], None
 
 
+def setting(name):
+    """A value that signoff gives in the environment; a missing one stops the script."""
+    value = os.environ.get(name, "")
+    if not value:
+        sys.exit(f"startup.py: {name} is not set")
+    return value
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    folder = setting("SIGNOFF_DIR")
+    vdd = float(setting("SIGNOFF_VDD"))
+    vddd = float(setting("SIGNOFF_VDDD"))
     d = np.loadtxt(os.path.join(folder, "startup_w.txt"))
     t = d[:, 0]
     v1p, v1n, v2p, v2n, bs, clk, vdda = (d[:, k] for k in (1, 3, 5, 7, 9, 11, 13))

@@ -1,10 +1,4 @@
-startup: notad2 from a 10 us ramp of VDDA, every node at 0 V, clock running (design-review R5)
-* Row: startup (startup.settled_us). REFP, REFN, the input common mode and IBIAS ramp in
-* proportion to VDDA, so that no pin ever stands above VDDA + 0.3 V or below VSS - 0.3 V.
-* benches/startup.py prints settled_us: reading both integrators' output common modes and BS
-* once a cycle at the CLK fall (end of p1, both integrators holding), the time from the start of
-* the ramp after which every sample of both common modes is within 50 mV of the target (VDDA/2,
-* the bias block's vcmo at full supply) and BS toggles.
+startup: notad2 from a 10 us ramp of VDDA, every node at 0 V, clock running
 .include $ROOT/netlist/cmfb.spice
 .include $ROOT/netlist/integ1.spice
 .include $ROOT/netlist/integ2.spice

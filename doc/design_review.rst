@@ -1,32 +1,169 @@
-Design review cases
-===================
+Design review
+=============
 
-Cases raised against the plan after the first design review, each entered here where it held
-for the plan, in the project's own words, with where it is handled. The first review's findings
-(R1 to R9) and the runs that close them are in docs/review.md.
+The plan was reviewed twice: once before any circuit existed (R1 to R9), and again after the
+first landing, against the netlists, benches and CI run and against the plan for the layout and
+the model (R10 to R21). Case 1 came from a later reading of the plan. Each row gives the failing
+case, its severity, the fix or the reason for none, and the run or test that covers it. Figures
+name their bench and corner, and whether the integrator was the schematic or the extraction.
+Severity is high where a binding row or the sign-off could not hold, medium where a figure or the
+CI time would drift out of its budget, and low where only a bench or a document was at fault.
 
-Case 1: the settling model is fitted at one step size
------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
 
-Held for the plan. The plan fits the model's settling gain g(Δ) from one time constant and one
-slew rate taken on the settle bench, which applies a single 1.0 V reference step. At -3 dBFS the
-first integrator sees |u - y| from about 0.29 V to 1.71 V, so the model extrapolates above
-1.0 V. A class AB stage has no single slew rate: if the sources or cascodes lose headroom on
-large steps, the part of a step above 1.0 V slews more slowly, the error at 1.7 V can grow from
-about 0.06% to about 0.5%, and HD3 moves from about -91 dBc to about -73 dBc, while the settle
-row at 1.0 V, the 3% agreement row and the DC rows all still pass.
-
-Shortest run that shows it, on the transistors: the settle bench's circuit (integ1 with clkgen,
-daclogic and bias, loaded by integ2; schematic with wire loads) with a differential input of
--0.7 V applied from the measured cycle on, so that CS1 sees |u - y| = 1.7 V
-(``python3 tools/gen/gen_settle.py build/dev/settle_u07.sp -0.7``, then ``signoff sim`` at tt).
-Its information line gave v1 before the step 0.000271 V, 85 ns after p2's rise -0.283001 V, and
-the 2 us final value -0.283003 V: an error of about 0.0007% of the 0.283 V step (the printed
-digits' resolution), against 0.00019% for the 1.0 V step of the settle row at tt. So at tt this
-OTA shows no loss of slew rate on the larger step; the other corners were not run for this
-case.
-
-Rule for the model (not built yet): its characterisation runs integ1 steps at several |Δ|
-from 0.3 V to 2.0 V at each corner, and g(Δ) is interpolated from those measured errors rather
-than built from one time constant and one slew rate. Until the model exists the case stands on
-the pending list (signoff/pending, key model-step-sweep).
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - shown by
+   * - R1
+     - With Rb conducting in every phase, the class AB gates follow the summing node through Cb
+       and Rb draws 0.5 to 4 % of the step from it, returned over 240 to 360 ns: a tail 10 to 80
+       times the settle row.
+     - high
+     - Rb in series with a switch closed only in p1 (rf = p1, rfb = p1b), so the gates float on
+       Cb through p2.
+     - settle row, every corner, with the 2 us hold for the final value: 0.0060, 0.0036, 0.0147
+       and 0.0022 % at tt, ss_cold, ss_hot, ff_cold (extracted).
+   * - R2
+     - Crossover counted without the coupled sources' gm: 45 deg where 60 deg is asked.
+     - high
+     - Crossover counts the high-frequency gm; every non-dominant node at twice the crossover or
+       more.
+     - ota1_pm and ota2_pm rows, every corner (stab).
+   * - R3
+     - Stability shown only in p2; p1 has a higher feedback factor and a lighter load.
+     - high
+     - stab runs each loop in p1 and p2 and prints the lower margin.
+     - stab, all four margin rows; the p1 margins are the lower ones at every corner.
+   * - R4
+     - stab had no operating point: summing nodes, class AB gates and vcmfb touch only
+       capacitors and gates.
+     - high
+     - Holds of 1 GOhm to each capacitor's stored voltage from a clocked transient; no margin is
+       printed unless the output CM is within 50 mV of vcmo in both phases. See R14 for the two
+       departures.
+     - stab prints the output CM beside each phase's margin (info lines).
+   * - R5
+     - The start-up bench powered the pins before the supply: forward-biased wells and a likely
+       'timestep too small'.
+     - high
+     - REFP, REFN, the input common mode and IBIAS ramp in proportion to VDDA.
+     - startup row, every corner.
+   * - R6
+     - The bitstream left the chip inverted: 50 % FS error on the 1 % row.
+     - high
+     - One polarity chain: q = 1 when v2p > v2n, q = 1 is y = +1, BS = q, BS = 1 reads +1.
+     - function_tt and function rows read BS; tests/test_scripts.py reads an inverted BS as
+       50 % FS.
+   * - R7
+     - 'b2 = 2 a1' read as CD2/CI2 gives 1/3: SQNR down 3 dB, noise at -60 dBFS up 8 dB.
+     - medium
+     - CD2/CI2 = 100 fF / 600 fF = 1/6 in netlist/integ2.spice; the model will read every ratio
+       from the netlists.
+     - The model's test of the ratios comes with the model (signoff/pending: model).
+   * - R8
+     - The CI budget was not derived from a measured simulator rate.
+     - medium
+     - The whole-circuit run was timed at a 1 ns maximum step, saving only measured nodes.
+     - doc/design-notes.md, Run time; superseded by R12.
+   * - R9
+     - The Rb noise line was understated (7.7 uV, not 5 uV).
+     - medium
+     - Re-derived for the switched refresh as sampled kT/(Cb + Cgs): 7 uV.
+     - The model's noise breakdown from .noise and kT/C comes with the model (signoff/pending:
+       model).
+   * - R10
+     - The leaf schematics, integ1, integ2, stab and settle were written by generators, so an
+       edit in xschem or in the netlist would be overwritten.
+     - medium
+     - tools/mksch.py, cells/src and tools/gen were removed. The .sch files, the SPICE levels
+       and the decks are the sources, edited by hand. ota1 and ota2 are grouped by function.
+       stab folds its two injection copies into one bench subcircuit with a loop-gain probe
+       subcircuit. settle runs one copy, because the second copy's clock also stopped at the
+       measured cycle, and uses pulse sources.
+     - Exported device lines of every cell identical before and after. Figures at tt on the
+       schematic, before and after: pm1 84.1108 / 84.1108, pmcm1 85.8311 / 85.8311, pm2 78.2415 /
+       78.2415, pmcm2 79.8182 / 79.8182 deg; settle 0.000188005 / 0.0001876 %; startup 10.655 /
+       10.655 us; mod_dc err_pct 0.0121 / 0.0121 %FS, power 0.677776 / 0.677795 mW
+       (doc/design-notes.md).
+   * - R11
+     - integ1, integ2 and cmfb gave swtg m=2 and m=1; ngspice can drop an m on a subcircuit call
+       and halve a switch.
+     - medium
+     - Every switch is a repeated unit instance; no m on a project subcircuit.
+     - The same tt figures as R10 (no m was dropped before either); offset over ten seeds
+       -7.02 to 5.56 mV after, -7.01 to 5.53 mV before, the repeated instances now drawing their
+       own mismatch.
+   * - R12
+     - CI took 2540 s on 8 cores, about 300 core-minutes; eight 320-cycle mod_dc runs dominate,
+       and the extracted benches and the model add more.
+     - high
+     - See doc/design-notes.md, Run time, for the options, the counts of stopped runs and the
+       projection.
+     - CI's core-minutes per bench from signoff's report, in doc/design-notes.md.
+   * - R13
+     - ota_dc's operating point came from ngspice's transient fallback at ss_cold.
+     - low
+     - The common-mode servo is bounded (tanh, slope 5 at the target); the op converges by
+       gmin stepping at every corner and crossing.
+     - ota_dc logs show no transient op; gains move by 0.0005 dB at most (doc/notes/simulation.md).
+   * - R14
+     - stab holds with 1 GOhm and keeps the refresh switches closed in p2's AC state.
+     - low
+     - Kept, because 1 TOhm is the size of gmin and floating gates have no operating point. One
+       run at tt with Rb ten times larger in the AC state moved the p2 margins by up to
+       1.25 deg (integ1's CM loop), more than 1 deg, so the row stays open (signoff/pending,
+       stab-r4-holds). The printed margins did not move, because p1 sets them.
+     - doc/notes/simulation.md, R14.
+   * - R15
+     - mod_dc.py took VDDD = 1.2 V when SIGNOFF_VDDD was missing, misreading BS at ss and ff.
+     - medium
+     - mod_dc.py and startup.py stop when SIGNOFF_DIR, SIGNOFF_VDD or SIGNOFF_VDDD is missing.
+     - tests/test_scripts.py, one case per variable and script.
+   * - R16
+     - Two review tables in two folders.
+     - low
+     - One table, this one; design and block notes in doc/.
+     - This file.
+   * - R17
+     - The model's 200-cycle transistor run at four corners plus a fault rerun adds 90 to 130
+       core-minutes to a CI that is already over budget.
+     - high
+     - The agreement run is a block bench of integ1 loaded by integ2 with bench phases and
+       bits. A 200-cycle run of that circuit on the extracted cell was timed and CI projected.
+     - doc/design-notes.md, Run time.
+   * - R18
+     - In kind analog a bench holding a listed cell with no layout fails as 'no layout yet'.
+     - high
+     - signoff/integ1.toml lists integ1 alone; settle.sp includes the exported netlists of the
+       other blocks, which notad2.toml replaces with its own listed cells.
+     - signoff run signoff/integ1.toml, settle row at four corners.
+   * - R19
+     - Kind models has no LVS, so a layout fault could not be caught in notad2.toml.
+     - medium
+     - The layout fault (one CI1+ unit's top plate unstrapped) is an entry of integ1.toml with
+       fails = "lvs" and build = "make layout".
+     - signoff run signoff/integ1.toml, faults.
+   * - R20
+     - cmfb.spice held ideal wire-load capacitors, which LVS refuses.
+     - medium
+     - cmfb is bare and brings out its refresh caps' bottom plates; integ2 keeps its wire
+       estimates at its own level, integ1 has none (the extraction carries them).
+     - LVS match in signoff/integ1.toml.
+   * - R21
+     - The area row reads integ1.area_um2, but the plan drew integ1_core under a wrapper.
+     - low
+     - The drawn cell is integ1 with its loop-break pins (oap, oan, rf, rfb, sp, sn, vcmfb);
+       the levels above join them in their instance lines.
+     - area printed by signoff/integ1.toml.
+   * - Case 1
+     - g(delta) fitted on one 1.0 V step, while integ1 takes steps up to 1.7 V at -3 dBFS; a
+       class AB stage that slews more slowly above 1.0 V would move HD3 from -91 to -73 dBc.
+     - high
+     - The model's characterisation will run integ1 steps at several delta from 0.3 to 2.0 V at
+       each corner and interpolate. At tt a 1.7 V step on the schematic settled to about
+       0.0007 % at 85 ns.
+     - Comes with the model (signoff/pending: model-step-sweep).

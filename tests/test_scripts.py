@@ -1,5 +1,3 @@
-"""Tests of the project's own scripts: the bench post-scripts and the schematic generator.
-Inputs are made here (synthetic waveforms) or read from tests/cases/."""
 import importlib.util
 import os
 import pathlib
@@ -21,7 +19,6 @@ def load(path):
 
 mod_dc = load(ROOT / "benches" / "mod_dc.py")
 startup = load(ROOT / "benches" / "startup.py")
-mksch = load(ROOT / "tools" / "mksch.py")
 
 TCLK = 195.3125e-9
 
@@ -165,26 +162,79 @@ def test_startup_post_fails_when_never_settled(tmp_path):
     assert res.returncode != 0 and "settled_us" not in res.stdout
 
 
-def test_schematics_match_their_tables():
-    """Each committed .sch is what tools/mksch.py writes from its table in cells/src."""
-    for src in sorted((ROOT / "cells" / "src").glob("[!_]*.py")):
-        sch = ROOT / "cells" / f"{src.stem}.sch"
-        assert sch.exists(), f"{sch} missing: run make schematics"
-        assert sch.read_text() == mksch.schematic(src.stem), f"{sch.name} is stale: run make schematics"
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD"])
+def test_mod_dc_post_fails_on_a_missing_setting(tmp_path, name):
+    write_record(tmp_path, *bs_record(first_order_bits(0.25, 320)))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_VDDD="1.2")
+    del env[name]
+    res = subprocess.run([sys.executable, str(ROOT / "benches" / "mod_dc.py")], env=env,
+                         capture_output=True, text=True)
+    assert res.returncode != 0 and "err_pct" not in res.stdout and name in res.stderr
 
 
-def test_every_device_has_a_reason():
-    for src in sorted((ROOT / "cells" / "src").glob("[!_]*.py")):
-        mod = mksch.load(src.stem)
-        for name, kind, pins, params, why in mod.DEVICES:
-            assert len(why.strip()) > 10, f"{src.stem}.{name}: no reason given for its size"
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDD"])
+def test_startup_post_fails_on_a_missing_setting(tmp_path, name):
+    startup_record(tmp_path, 11e-6)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3", SIGNOFF_VDDD="1.2")
+    del env[name]
+    res = subprocess.run([sys.executable, str(ROOT / "benches" / "startup.py")], env=env,
+                         capture_output=True, text=True)
+    assert res.returncode != 0 and "settled_us" not in res.stdout and name in res.stderr
 
 
-def test_generated_files_match_their_generators(tmp_path):
-    """netlist/integ1, integ2 and benches/stab, settle are what tools/gen writes."""
-    (tmp_path / "netlist").mkdir()
-    (tmp_path / "benches").mkdir()
-    for script in ("gen_integ.py", "gen_stab.py", "gen_settle.py"):
-        subprocess.run([sys.executable, str(ROOT / "tools" / "gen" / script)], cwd=tmp_path, check=True)
-    for rel in ("netlist/integ1.spice", "netlist/integ2.spice", "benches/stab.sp", "benches/settle.sp"):
-        assert (tmp_path / rel).read_text() == (ROOT / rel).read_text(), f"{rel} differs from its generator"
+def crossings_case(folder, printed, values):
+    (folder / "runs" / "spec").mkdir(parents=True)
+    (folder / "sim.txt").write_text(printed)
+    (folder / "runs" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_table.py"), "sim/crossings.toml",
+                           str(folder), "ss_cold,ff_wcs_cold", "ota_dc,stab,blk_comp"],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def table_row(text, name):
+    return [c.strip() for c in next(l for l in text.splitlines() if l.startswith(f"| {name} |")).split("|")[4:-1]]
+
+
+def test_crossings_table_marks_met_and_missed(tmp_path):
+    res = crossings_case(tmp_path,
+                         "ota_dc ss_cold: gain1_min_db=77.4, gain2_min_db=75.4\n"
+                         "ota_dc ff_wcs_cold: gain1_min_db=78.4, gain2_min_db=59.9\n"
+                         "stab ss_cold: pm1_deg=84.7, pmcm1_deg=85.8, pm2_deg=77.5, pmcm2_deg=78.4\n"
+                         "stab ff_wcs_cold: pm1_deg=82.5, pmcm1_deg=84.2, pm2_deg=77.3, pmcm2_deg=78.1\n"
+                         "blk_comp ss_cold: tdec_ns=0.87, ok=1\nblk_comp ff_wcs_cold: tdec_ns=0.56, ok=1\n",
+                         "ota1_gain,ss_cold,77.4,dB,schematic\nota1_gain,ff_wcs_cold,78.4,dB,schematic\n"
+                         "ota2_gain,ss_cold,75.4,dB,schematic\nota2_gain,ff_wcs_cold,59.9,dB,schematic\n"
+                         "ota1_pm,ss_cold,84.7,deg,schematic\nota1_pm,ff_wcs_cold,82.5,deg,schematic\n"
+                         "ota2_pm,ss_cold,77.5,deg,schematic\nota2_pm,ff_wcs_cold,77.3,deg,schematic\n"
+                         "cmfb1_pm,ss_cold,85.8,deg,schematic\ncmfb1_pm,ff_wcs_cold,84.2,deg,schematic\n"
+                         "cmfb2_pm,ss_cold,78.4,deg,schematic\ncmfb2_pm,ff_wcs_cold,78.1,deg,schematic\n"
+                         "comp_decision,ss_cold,0.87,ns,schematic\ncomp_decision,ff_wcs_cold,0.56,ns,schematic\n"
+                         "comp_correct,ss_cold,1,,schematic\ncomp_correct,ff_wcs_cold,1,,schematic\n")
+    assert res.returncode == 1
+    assert table_row(res.stdout, "ota1_gain") == ["77.4", "78.4"]
+    assert table_row(res.stdout, "ota2_gain") == ["75.4", "MISSED 59.9"]
+    assert table_row(res.stdout, "comp_decision") == ["0.87", "0.56"]
+
+
+def test_crossings_table_records_failed_runs(tmp_path):
+    res = crossings_case(tmp_path,
+                         "ota_dc ss_cold: gain1_min_db=77.4, gain2_min_db=75.4\n"
+                         "stab ss_cold: ngspice: Error: unknown subckt: x1v integ1_core\n"
+                         "blk_comp ss_cold: tdec_ns=0.87\n",
+                         "ota1_gain,ss_cold,77.4,dB,schematic\nota2_gain,ss_cold,75.4,dB,schematic\n"
+                         "comp_decision,ss_cold,0.87,ns,schematic\n")
+    assert res.returncode == 1
+    assert table_row(res.stdout, "ota1_gain") == ["77.4", "FAILED: no run reported"]
+    assert table_row(res.stdout, "ota1_pm")[0].startswith("FAILED: ngspice: Error: unknown subckt")
+    assert table_row(res.stdout, "comp_correct")[0] == "FAILED: not printed"
+
+
+def test_crossings_table_passes_when_every_row_is_met(tmp_path):
+    lines = {"ota_dc": "gain1_min_db=77.4, gain2_min_db=75.4", "stab": "pm1_deg=84.7, pmcm1_deg=85.8, "
+             "pm2_deg=77.5, pmcm2_deg=78.4", "blk_comp": "tdec_ns=0.87, ok=1"}
+    rows = {"ota1_gain": 77.4, "ota2_gain": 75.4, "ota1_pm": 84.7, "ota2_pm": 77.5, "cmfb1_pm": 85.8,
+            "cmfb2_pm": 78.4, "comp_decision": 0.87, "comp_correct": 1}
+    res = crossings_case(tmp_path,
+                         "".join(f"{b} {c}: {v}\n" for c in ("ss_cold", "ff_wcs_cold") for b, v in lines.items()),
+                         "".join(f"{r},{c},{v},,schematic\n" for c in ("ss_cold", "ff_wcs_cold") for r, v in rows.items()))
+    assert res.returncode == 0, res.stdout

@@ -5,6 +5,7 @@ Reads build/signoff/notad2/report.json and spec/values.csv (what the run measure
 signoff/notad2.limits.toml (the rows and limits) and signoff/pending (rows left open).
 usage: results_table.py [RUN_FOLDER]   (default build/signoff/notad2)"""
 import csv
+import re
 import json
 import pathlib
 import sys
@@ -23,6 +24,14 @@ def pending_rows():
     return rows
 
 
+def holds_integ1(deck):
+    """Whether a deck, or a netlist that it includes, instantiates the drawn integ1."""
+    text = deck.read_text()
+    if "netlist/integ1.spice" in text:
+        return True
+    return any(holds_integ1(ROOT / name) for name in re.findall(r"\$ROOT/(netlist/\S+)", text))
+
+
 def main(run=ROOT / "build" / "signoff" / "notad2"):
     run = pathlib.Path(run)
     limits = tomllib.loads((ROOT / "signoff" / "notad2.limits.toml").read_text())
@@ -32,7 +41,9 @@ def main(run=ROOT / "build" / "signoff" / "notad2"):
     with open(run / "spec" / "values.csv") as f:
         for r in csv.DictReader(f):
             values.setdefault(r["row"], {}).setdefault(r["where"], []).append(float(r["value"]))
-            source[r["row"]] = r["netlist"]
+            source[r["row"]] = {"layout": "extracted"}.get(r["netlist"], r["netlist"])
+    config = tomllib.loads((ROOT / "signoff" / "notad2.toml").read_text())
+    drawn = {b["name"] for b in config["bench"] if "deck" in b and holds_integ1(ROOT / b["deck"])}
     pending = pending_rows()
     out = ["| row | figure | limit | " + " | ".join(CORNERS) + " | from | state |",
            "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
@@ -57,6 +68,8 @@ def main(run=ROOT / "build" / "signoff" / "notad2"):
             else:
                 cells.append(f"{min(vals):.4g} to {max(vals):.4g} ({len(vals)} seeds)")
         frm = source.get(name, "")
+        if frm == "schematic" and spec["figure"].split(".")[0] in drawn:
+            frm = "extracted integ1"
         if name.startswith(("agreement", "sndr", "hd3", "dr")):
             frm = "model"
         key = f"notad2:spec:{name}"

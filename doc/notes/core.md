@@ -5,7 +5,7 @@ Only figures from runs named here are claimed. Runs: `signoff sim build/dev/core
 
 ## First cut (04:30 UTC) and final state
 
-- ota1 (cells/src/ota1.py): class AB folded cascode, PMOS input pair 80u/0.5u (22-24 uA each), tail
+- ota1 (cells/ota1.sch): class AB folded cascode, PMOS input pair 80u/0.5u (22-24 uA each), tail
   11 x 4u/2u PMOS (about 47 uA at tt, the mirror runs at a lower Vds than its diode), NMOS folding
   sinks: class AB device 10 x 1u/2u (gate on Cb, refreshed through Rb + p1 switch) beside a CMFB
   device 11 x 1u/2u (gate vcmfb); NMOS cascode 20u/1u, PMOS cascode 20u/1u, PMOS class AB output
@@ -55,11 +55,7 @@ Supply current at tt (ota_dc circuit with separate supplies, .op): ota1 103.8 uA
 ota2 45.6 uA, bias cell 10.9 uA plus the 10 uA IBIAS: 170.6 uA, 0.563 mW. ota1 is 14 uA over its
 90 uA line (tail 47.7 uA, outputs 21.4 uA, bias branches 12 uA with ib).
 
-## Design failures met (what, cause, fix)
-
-Moved to docs/design-notes.md.
-
-## Start-up (scratch copy of the lead's benches/offset.sp with CM saves, tt, uic from 0 V)
+## Start-up (scratch copy of benches/offset.sp with CM saves, tt, uic from 0 V)
 
 Output CM - vcmo of integ1 / integ2: -87 / -92 mV (cycle 1), -303 / -312 (cycle 4), -125 / -136
 (cycle 8), -13 / -22 (cycle 16), -4 / -8 (cycle 24), -12 / -18 mV (cycle 48). vcmo itself rises to

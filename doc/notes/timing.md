@@ -1,7 +1,6 @@
-# Timing and logic cells: clkgen, daclogic, comp, outinv (worker: timing)
+# Timing and logic cells: clkgen, daclogic, comp, outinv
 
-Cells: `cells/src/{clkgen,daclogic,comp,outinv}.py` -> `cells/*.sch` (tools/mksch.py) ->
-`build/cells/*.spice`. Block benches: `benches/blocks/{clkgen,comp,daclogic,outinv}.sp`, run with
+Cells: `cells/*.sch`, exported to `build/cells/*.spice`. Block benches: `benches/blocks/{clkgen,comp,daclogic,outinv}.sp`, run with
 `signoff sim build/dev/timing.toml BENCH --corner C` (build/dev/timing.toml lists the four cells
 and the four benches). All figures below are from those runs on the schematics (no wire loads
 inside the cells), 2026-12-23.
@@ -20,12 +19,12 @@ inside the cells), 2026-12-23.
   inverter -> NAND with p2d -> inverter + driver 4u/8u = rpb, always-on TG + driver = rp.
 - **comp** (27 devices): StrongARM (tail 2u, input pair 4u/0.5u as two rows, cross-coupled 2u,
   four 1u reset PMOS), two equal inverters on each output (op -> sp, on -> sn), NAND SR latch.
-- **outinv**: the lead's draft, unchanged (PMOS 4u ng=2, NMOS 1u): meets its checks.
+- **outinv**: PMOS 4u ng=2, NMOS 1u, as first drawn. It meets its checks.
 
 ## clkgen after its delay resistors moved to rppd
 
 The tables below are of the first cut, whose delay resistors were rhigh 0.5u x 17u. They are now
-rppd 0.5u x 98u (docs/design-notes.md, 5). blocks/clkgen.sp with them (schematic, 0.5 pF loads):
+rppd 0.5u x 98u (doc/design-notes.md, 5). blocks/clkgen.sp with them (schematic, 0.5 pF loads):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -111,5 +110,5 @@ cells.spice beside the listed cells ("Schematic of outinv, sg13g2_buf_1"), and t
 
 ## Design failures and fixes
 
-Moved to docs/design-notes.md.
+Moved to doc/design-notes.md.
 

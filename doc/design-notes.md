@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building notad2: what failed, its cause, and the fix. Figures name
-the run that made them (bench, corner; all on the schematic with estimated wire loads).
+the run that made them (bench, corner, and schematic with estimated wire loads or extracted integ1).
 
 ## Benches and simulation
 
@@ -63,7 +63,7 @@ the run that made them (bench, corner; all on the schematic with estimated wire 
 
 ## Analog core: ota1, ota2, bias, cmfb, integ1, integ2
 
-From the blocks' own benches (docs/notes/core.md has their figures), tt unless named.
+From the blocks' own benches (doc/notes/core.md has their figures), tt unless named.
 
 1. ota_dc did not converge ('gmin stepping failed', 'timestep too small'): the differential servo
    had a gain of 1e3 around an OTA of gain 2000. Fix: servo gain 1 (the OTA's gain closes the loop;
@@ -105,7 +105,7 @@ From the blocks' own benches (docs/notes/core.md has their figures), tt unless n
 
 ## Timing cells: clkgen, daclogic, comp, outinv
 
-From the blocks' own benches (docs/notes/timing.md has their figures).
+From the blocks' own benches (doc/notes/timing.md has their figures).
 
 1. comp.sp tt, first cut: q = 1 in every cycle whatever the input sign (2 mV). Cause: the SR
    latch's NAND inputs loaded op and on differently with the latch state (channel formed under one
@@ -133,11 +133,74 @@ From the blocks' own benches (docs/notes/timing.md has their figures).
 
 ## Ports and structure
 
-No port of the architecture changed. integ1 and integ2 are each a thin wrapper around an inner
-subcircuit (integ1_core, integ2_core) that brings out the OTA's outputs, the summing nodes, vcmfb
-and the refresh-switch controls, so that the stab bench can break the loops at the OTA outputs and
-hold the floating nodes; the wrappers only join those pins (oap to outp, rf to p1, and so on).
-Junction areas: no netlist gives as/ad; the kit's MOS subcircuit computes them from w and ng.
+integ1 and integ2 bring out the OTA outputs (oap, oan), the refresh-switch controls (rf, rfb), the
+summing nodes and vcmfb as pins of their own, and integ2 also the left plates of CS2 and CD2. The
+stab bench breaks the loops and holds the floating nodes there. notad2.spice, offset and settle
+join oap to outp, oan to outn, rf to p1 and rfb to p1b in their instance lines. The first landing
+did this with wrappers around integ1_core and integ2_core; the drawn cell had to be integ1 itself
+(design review R21), so the wrappers went. cmfb brings out the bottom plates of its refresh caps
+so that integ2 can load them with its wire estimate, while the cmfb inside the drawn integ1 holds
+no ideal element. Junction areas: no netlist gives as/ad; the kit's MOS subcircuit computes them
+from w and ng.
+
+## Sources written by hand (design review R10, R11)
+
+The generated leaf schematics, integrator netlists and stab and settle decks were replaced by
+hand-written ones, with every switch a repeated unit instance instead of m=2. We compared every
+figure that these files feed at tt on the schematic with wire estimates, before (commit adce79b)
+and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
+
+| figure | before | after |
+|---|---|---|
+| stab pm1_deg | 84.1108 | 84.1108 |
+| stab pmcm1_deg | 85.8311 | 85.8311 |
+| stab pm2_deg | 78.2415 | 78.2415 |
+| stab pmcm2_deg | 79.8182 | 79.8182 |
+| settle err_pct | 0.000188005 | 0.0001876 |
+| startup settled_us | 10.655 | 10.655 |
+| mod_dc err_pct | 0.0121 | 0.0121 |
+| mod_dc power_mw | 0.677776 | 0.677795 |
+| offset vos_mv, ten seeds, mean -+ 3 sigma | -7.013 to 5.528 | -7.021 to 5.556 |
+
+- The exported device lines of every leaf cell (sorted) are identical before and after the
+  schematics were regrouped.
+- settle now runs one copy of its circuit instead of two. The two copies had the same stimulus up
+  to the measurement, because the clocked copy's clock list also ended at the measured cycle.
+  The figure moves in its fourth digit: 7e-10 V of v1, far below the transient's tolerance, from
+  the smaller matrix's other time steps. It agrees to the three digits printed in the results
+  table, and the run takes 75 s instead of 139 s.
+- offset differs because the repeated switch instances now draw their own mismatch, where an
+  m=2 instance drew one for both halves.
+- No m had been dropped before: the figures with m=2 and with repeated instances agree.
+
+## The drawn integ1
+
+1. **The first extraction made a1 4.5 % too large.** settle at tt on the first extracted layout:
+   the v1 step was 0.17405 V against 0.16663 V on the schematic. The extraction showed 57.6 fF
+   from CS1's top plate (tp) to its bottom plate (lp), in parallel with the 1 pF of CS1, and 53 fF
+   from tp and 83 fF from sp to outp, in parallel with CI1 during p2: the top-plate routes ran
+   beside the bottom-plate routes in the array's channels. The summing nodes also saw rfb
+   (4.5 fF, on sp only), p1b and p2b. Fix: each array column holds one side only; top plates
+   run on TopMetal2 over the columns to TopMetal1 buses above a vss Metal5 plane, bottom plates
+   on Metal4 under the plates, with vss shield lines between the sides and beside the summing
+   nodes in the OTA's input channel. After it: tp-lp 3.95 fF, sp-outp 27.4 fF (about 1.25 fF a
+   unit is the kit's MIM cell itself, and CS1 carries the same share a unit, so a1 holds), every
+   phase line 0.25 fF or less on either summing node and equal on both, and the v1 step
+   0.166413 V against 0.16663 V on the schematic (-0.13 %). settle at tt: 0.00595 %.
+2. **A fault check on its own reran the whole specification.** `signoff run --only faults` first
+   runs the clean specification that the fault is compared with, and stopped at its 60-minute
+   limit, because the eight extracted mod_dc runs side by side had not finished after 40 minutes
+   each (schematic: 28 minutes). In a whole `signoff run` the fault reuses the spec check's
+   results. Fault checks are therefore run whole, or on a patched copy with `signoff sim`.
+3. **Trapezoidal integration stopped the whole circuit on the extraction.** Trap with KLU and a
+   2 ns maximum step ran the 30-cycle cut of mod_dc 1.56 times faster than gear with a 1 ns step,
+   and none of 8 perturbed runs at tt and 8 at ss_cold stopped (doc/notes/simulation.md, 4), all
+   on the schematic. In the first CI run with the extracted integ1 and these options, mod_dc at ss_cold stopped with 'timestep too small' at 6.56 us (node refp). The
+   extraction adds 684 capacitors, many of a fraction of a fF across the switches. In the earlier
+   clean-specification run, the eight gear runs on the extraction had gone 40 minutes each
+   without a stop. Fix: the three whole-circuit decks are back on gear with a 1 ns step, and the
+   speed-up is lost (Run time).
+
 
 ## Run time (design-review R8)
 
@@ -149,3 +212,33 @@ points, mean step 0.237 ns (median 0.016 ns: the steps crowd at the clock edges)
 integrators' switches and CMFBs the rest). The whole CI run took 2540 s on 8 cores. On a 2-core
 machine the eight 28-minute mod_dc runs alone would need about 2 hours: over the 240 core-minute
 aim of the architecture, and a risk for CI's 120 minutes there; not yet addressed.
+
+## Crossings
+
+Each block's shortest bench ran once at the corners where the specification's ranges cross,
+outside CI, with `make crossings` (sim/crossings.toml) on the final decks and the extracted
+integ1. ss_cold is locked; ss_cold_36 is ss, wcs passives, -40 C, 3.6 V; ff_hot_30 is ff, bcs
+passives, 85 C, 3.0 V; ss_bcs_hot is ss MOS with bcs passives, 85 C, 3.0 V; ff_wcs_cold is ff
+MOS with wcs passives, -40 C, 3.6 V. No block stopped working and every row is met. The closest
+figure is clkgen's non-overlap gap21 at ff_hot_30 (2.57 ns against 2 ns), a corner that no
+locked one reaches. doc/notes/simulation.md has the same crossings on the schematic.
+
+| row | figure | limit | ss_cold | ss_cold_36 | ff_hot_30 | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|---|---|
+| settle | settle.err_pct | max 0.05 % | 0.0033553 | 0.00315 | 0.0093255 | 0.011467 | 0.0022351 |
+| ota1_gain | ota_dc.gain1_min_db | min 60 dB | 77.424 | 78.505 | 77.397 | 77.323 | 78.407 |
+| ota2_gain | ota_dc.gain2_min_db | min 60 dB | 75.433 | 76.709 | 75.731 | 75.596 | 76.624 |
+| ota1_pm | stab.pm1_deg | min 60 deg | 84.651 | 83.3 | 84.201 | 85.537 | 82.307 |
+| ota2_pm | stab.pm2_deg | min 60 deg | 77.49 | 77.484 | 78.946 | 79.062 | 77.325 |
+| cmfb1_pm | stab.pmcm1_deg | min 45 deg | 87.097 | 86.068 | 87.781 | 88.844 | 85.292 |
+| cmfb2_pm | stab.pmcm2_deg | min 45 deg | 78.443 | 78.355 | 81.119 | 81.355 | 78.14 |
+| clk_gap12 | blk_clkgen.gap12_ns | min 2 and max 5 ns | 3.43 | 3.3267 | 2.6449 | 2.9082 | 3.0932 |
+| clk_gap21 | blk_clkgen.gap21_ns | min 2 and max 5 ns | 3.5322 | 3.3431 | 2.566 | 2.7732 | 3.1646 |
+| clk_delay1 | blk_clkgen.d1_ns | min 1 and max 3 ns | 2.0194 | 1.9597 | 1.6858 | 1.8231 | 1.8525 |
+| clk_delay2 | blk_clkgen.d2_ns | min 1 and max 3 ns | 2.0283 | 1.9339 | 1.5948 | 1.7133 | 1.8344 |
+| clk_p2_width | blk_clkgen.p2_width_ns | min 88 ns | 92.147 | 92.307 | 93.281 | 92.902 | 92.631 |
+| clk_p1_width | blk_clkgen.p1_width_ns | min 88 ns | 92.156 | 92.442 | 93.54 | 93.192 | 92.737 |
+| comp_decision | blk_comp.tdec_ns | max 15 ns | 0.8681 | 0.699 | 0.9412 | 1.1895 | 0.5599 |
+| comp_correct | blk_comp.ok | min 1 | 1 | 1 | 1 | 1 | 1 |
+| dac_overlap | blk_daclogic.overlap_ns | max 0 ns | 0 | 0 | 0 | 0 | 0 |
+| outinv_levels | blk_outinv.bs_ok | min 1 | 1 | 1 | 1 | 1 | 1 |
