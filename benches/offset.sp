@@ -35,7 +35,8 @@ xi1 inp inn refp refn v1p v1n vcmi vcmo ib1 p1 p1b p1d p1db p2 p2b p2d p2db rp r
 + v1p v1n s1p s1n cm1 p1 p1b integ1
 xi2 v1p v1n refp refn v2p v2n vcmi vcmo ib2 p1 p1b p1d p1db p2 p2b p2d p2db rp rpb rn rnb vdda 0
 + v2p v2n s2p s2n cm2 l2sp l2sn l2dp l2dn p1 p1b integ2
-.options method=gear reltol=1e-4
+* integration as in mod_dc: trapezoidal with the step held to 1 ns
+.options method=trap reltol=1e-4 klu
 .tran 0.2n {10n + 49*tclk} 0 1n uic
 * v1 late in p1 of cycles 16 and 48
 * The bits alternate, so the reference terms cancel over two cycles and v1 drifts by a1*vos a

@@ -30,7 +30,8 @@ bclk clk_s 0 v = v(clk_u) * v(vdda)
 rclk clk_s clk 50
 xdut vdda 0 vddd inp inn refp refn ibias clk bs notad2
 xload bsbuf bs vddd 0 sg13g2_buf_1
-.options method=gear reltol=1e-4
+* integration as in mod_dc: trapezoidal with the step held to 1 ns
+.options method=trap reltol=1e-4 klu
 .tran 0.2n {tstop} 0 1n uic
 .control
 set num_threads=1
