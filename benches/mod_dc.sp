@@ -39,8 +39,8 @@ xload bsbuf bs vddd 0 sg13g2_buf_1
 * A DC operating point of this clocked circuit (latches, floating summing nodes and gates) is not
 * defined, hence the power-up from 0 V (uic). reltol = 1e-4 with ngspice's default trtol: at
 * reltol = 1e-3, or with trtol = 20, runs stop with 'timestep too small' at a clock edge
-* (doc/design-notes.md, 5). Trapezoidal integration with KLU runs a third faster than gear. Its
-* step is held to 1 ns, the time constant of the reference's 10 ohm and 100 pF, because
+* (doc/design-notes.md, 5). Trapezoidal integration with KLU takes about 35 % less time than gear.
+* Its step is held to 1 ns, the time constant of the reference's 10 ohm and 100 pF, because
 * trapezoidal integration does not damp a faster pole: with a 2 ns step it stopped at refp at
 * ss_cold on the extracted integ1 (doc/design-notes.md, Run time).
 .options method=trap reltol=1e-4 klu

@@ -101,9 +101,13 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - CI took 2540 s on 8 cores, about 300 core-minutes; eight 320-cycle mod_dc runs dominate,
        and the extracted benches and the model add more.
      - high
-     - See doc/design-notes.md, Run time, for the options, the counts of stopped runs and the
-       projection.
-     - CI's core-minutes per bench from signoff's report, in doc/design-notes.md.
+     - Trapezoidal integration with KLU, its step held to 1 ns (the reference's RC time
+       constant; at 2 ns it stopped mod_dc at ss_cold on the extracted integ1). On 40-cycle cuts
+       of the extracted circuit it is 1.58 times faster than gear at tt and 1.47 at ss_cold, with
+       none of sixteen perturbed runs stopped. CI went from 536 to 349 core-minutes, still over
+       the 2-core budget (signoff/pending, ci-time-2core).
+     - Core-minutes per bench from the run folders of the CI runs of 26c2757 and 13ddb82, and
+       the projection, in doc/design-notes.md, Run time.
    * - R13
      - ota_dc's operating point came from ngspice's transient fallback at ss_cold.
      - low
@@ -133,7 +137,8 @@ CI time would drift out of its budget, and low where only a bench or a document 
        core-minutes to a CI that is already over budget.
      - high
      - The agreement run is a block bench of integ1 loaded by integ2 with bench phases and
-       bits. A 200-cycle run of that circuit on the extracted cell was timed and CI projected.
+       bits. A 200-cycle run of that circuit on the extracted cell at tt took 6.5 core-minutes
+       on gear; the model bench and its fault rerun are projected at about 80 core-minutes.
      - doc/design-notes.md, Run time.
    * - R18
      - In kind analog a bench holding a listed cell with no layout fails as 'no layout yet'.

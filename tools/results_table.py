@@ -41,7 +41,7 @@ def main(run=ROOT / "build" / "signoff" / "notad2"):
     with open(run / "spec" / "values.csv") as f:
         for r in csv.DictReader(f):
             values.setdefault(r["row"], {}).setdefault(r["where"], []).append(float(r["value"]))
-            source[r["row"]] = {"layout": "extracted"}.get(r["netlist"], r["netlist"])
+            source[r["row"]] = {"layout": "extracted", "configured": "layout"}.get(r["netlist"], r["netlist"])
     config = tomllib.loads((ROOT / "signoff" / "notad2.toml").read_text())
     drawn = {b["name"] for b in config["bench"] if "deck" in b and holds_integ1(ROOT / b["deck"])}
     pending = pending_rows()
@@ -67,6 +67,9 @@ def main(run=ROOT / "build" / "signoff" / "notad2"):
                 cells.append(f"{vals[0]:.4g}")
             else:
                 cells.append(f"{min(vals):.4g} to {max(vals):.4g} ({len(vals)} seeds)")
+        other = [w for w in values.get(name, {}) if not w.startswith(tuple(CORNERS))]
+        if not any(cells) and other:
+            cells[0] = f"{values[name][other[0]][0]:.5g} ({other[0]})"
         frm = source.get(name, "")
         if frm == "schematic" and spec["figure"].split(".")[0] in drawn:
             frm = "extracted integ1"

@@ -24,26 +24,28 @@ of a sinc3 decimator (not built yet).
 ## Results
 
 Every row of the locked limits (signoff/notad2.limits.toml), with the figure that `signoff run`
-measured at each corner in the CI run named below. All transistor figures are on the schematic
-with estimated wire loads (no layout yet); model and logic rows are pending because those parts
-are not built yet. "met" and "unmet" are the sign-off's verdicts on the row; "pending" rows
-stand in signoff/pending with their reason.
+measured at each corner in the CI run named below. "extracted integ1" marks a bench whose circuit
+holds the drawn first integrator, simulated from its extraction (capacitance only), with the other
+blocks on the schematic with estimated wire loads; "schematic" marks a bench with no drawn block
+in it. Model and logic rows are pending because those parts are not built yet. "met" and "unmet"
+are the sign-off's verdicts on the row, and "pending" rows stand in signoff/pending with their
+reason.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|---|
-| settle | settle.err_pct | max 0.05 % | 0.000188 | 0.0004708 | 0.002681 | 1.379e-05 | schematic | met |
+| settle | settle.err_pct | max 0.05 % | 0.005949 | 0.003355 | 0.01353 | 0.002322 | extracted integ1 | met |
 | ota1_gain | ota_dc.gain1_min_db | min 60 dB | 78.37 | 77.42 | 77.32 | 78.41 | schematic | met |
 | ota2_gain | ota_dc.gain2_min_db | min 60 dB | 76.73 | 75.43 | 75.6 | 76.62 | schematic | met |
-| power | mod_dc.power_mw | max 1 mW | 0.6778 |  |  |  | schematic | met |
-| function_tt | mod_dc.err_pct | max 1 %FS | 0.0121 |  |  |  | schematic | met |
-| function | mod_dc.err_pct | max 1 %FS | 0.0121 | 0.0121 | 0.0242 | 0 | schematic | met |
-| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.1332 to 0.2665 (4 seeds) |  |  |  | schematic | met |
-| offset | offset.vos_mv | reported mV | -7.013 to 5.528 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | schematic | reported |
-| ota1_pm | stab.pm1_deg | min 60 deg | 84.11 | 84.67 | 87 | 81.5 | schematic | met |
-| ota2_pm | stab.pm2_deg | min 60 deg | 78.24 | 77.49 | 78.73 | 77.48 | schematic | met |
-| cmfb1_pm | stab.pmcm1_deg | min 45 deg | 85.83 | 85.83 | 87.84 | 84.36 | schematic | met |
-| cmfb2_pm | stab.pmcm2_deg | min 45 deg | 79.82 | 78.44 | 80.01 | 79.35 | schematic | met |
-| startup | startup.settled_us | max 12.5 us | 10.65 | 10.65 | 10.85 | 10.46 | schematic | met |
+| power | mod_dc.power_mw | max 1 mW | 0.7012 |  |  |  | extracted integ1 | met |
+| function_tt | mod_dc.err_pct | max 1 %FS | 0.0484 |  |  |  | extracted integ1 | met |
+| function | mod_dc.err_pct | max 1 %FS | 0.0484 | 0.0484 | 0.0484 | 0.0363 | extracted integ1 | met |
+| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.109 to 0.3755 (4 seeds) |  |  |  | extracted integ1 | met |
+| offset | offset.vos_mv | reported mV | -5.984 to 6.597 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | extracted integ1 | reported |
+| ota1_pm | stab.pm1_deg | min 60 deg | 83.95 | 84.65 | 87.12 | 81.04 | extracted integ1 | met |
+| ota2_pm | stab.pm2_deg | min 60 deg | 78.24 | 77.49 | 78.73 | 77.48 | extracted integ1 | met |
+| cmfb1_pm | stab.pmcm1_deg | min 45 deg | 86.97 | 87.1 | 89.12 | 85.42 | extracted integ1 | met |
+| cmfb2_pm | stab.pmcm2_deg | min 45 deg | 79.82 | 78.44 | 80.01 | 79.35 | extracted integ1 | met |
+| startup | startup.settled_us | max 12.5 us | 10.85 | 10.85 | 10.85 | 10.65 | extracted integ1 | met |
 | agreement | model.agree_pct | max 3 % |  |  |  |  | model | pending: model row: the model is not built yet |
 | sndr | model.sndr_db | min 78 dB |  |  |  |  | model | pending: model row: the model is not built yet |
 | hd3 | model.hd3_dbc | max -85 dBc |  |  |  |  | model | pending: model row: the model is not built yet |
@@ -54,22 +56,39 @@ stand in signoff/pending with their reason.
 | decim_route | decim_flow.violations | max 0 |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
 | decim_slack_slow | decim_flow.slack_slow_ns | min 0 ns |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
 | decim_slack_fast | decim_flow.slack_fast_ns | min 0 ns |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
-| area | integ1.area_um2 | reported um2 |  |  |  |  |  | not measured (stretch) |
+| area | integ1.area_um2 | reported um2 | 43625 (the bounding box of integ1) |  |  |  | layout | reported |
 
 Verdict of that run: OPEN
 
-Run: `bash .ci/run` on a clean clone of main at commit 9a28b69 (the commits after it change only
-docs, the README and tools/results_table.py), 2026-12-23, on this 8-core machine: SIGNOFF OPEN,
-CI time 2540 s (42 min). The table was written from that run's build/signoff/notad2 by
-`python3 tools/results_table.py`. The project's own rows on the leaf cells (clk_gap12,
-clk_gap21, clk_delay1, clk_delay2, clk_p1_width, clk_p2_width, comp_decision, comp_correct,
-dac_overlap, outinv_levels) were met at all four corners in the same run.
+Run: `bash .ci/run` on a clean clone at commit 13ddb82, 2026-12-23, on this 8-core machine:
+SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for signoff/notad2.toml, CI time 2964 s
+(49 min), 349 core-minutes of simulation (doc/design-notes.md, Run time). The commits after it
+change only documents, a comment in benches/mod_dc.sp, the pending list's reasons and
+tools/results_table.py, which wrote the table from that run's build/signoff/notad2. The
+project's own rows on the leaf cells (clk_gap12, clk_gap21, clk_delay1, clk_delay2,
+clk_p1_width, clk_p2_width, comp_decision, comp_correct, dac_overlap, outinv_levels) were met at
+all four corners in the same run, with the closest, clk_gap12, at 2.30 ns against 2 ns at
+ff_cold.
 
-Not met or not built: the model rows, the decimator rows, the layout, the budget, the datasheet
-and the four planted faults (signoff/pending). The stab bench departs from design-review R4 in
-two stated ways (signoff/pending, stab-r4-holds). The power is met at 0.678 mW, but clkgen and
-daclogic draw about 0.32 mW against their 0.10 mW line of the architecture's power table
-(docs/notes/timing.md): the 0.34 mW margin pays for it.
+The drawn integ1 (signoff/integ1.toml, same run): zero DRC errors in the kit's KLayout deck, an
+LVS match, 193.5 um x 225.45 um (43,625 um2), and the settle row on its extraction at 0.00595,
+0.00336, 0.0135 and 0.00232 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). Both planted faults
+were caught in that run: one CI1 unit's top plate left unstrapped fails LVS in integ1.toml, and
+ota2's cascode-bias diode drawn ten times too wide makes ota_dc print no ota2 gain at any corner
+in notad2.toml. The layout is in doc/integ1-layout.png.
+
+Mismatch runs use signoff's fixed seeds: 1 to 4 for function_mismatch and 1 to 10 for offset.
+function_mismatch spreads from 0.109 to 0.3755 %FS over its four seeds. The offset samples
+spread from -2.13 to 4.08 mV, with a mean of 0.31 mV and 3 sigma of 6.29 mV. Its mean plus
+3 sigma (6.6 mV) is above the 5 mV line of the architecture's error budget. The locked row only
+reports it.
+
+Not met or not built: the model rows, the decimator rows, the budget, the datasheet and the two
+planted faults that come with the model and the logic (signoff/pending). The stab bench departs
+from design-review R4 in two stated ways (signoff/pending, stab-r4-holds). CI on a 2-core
+machine would take about 3 hours (signoff/pending, ci-time-2core). The power is met at
+0.7012 mW, but clkgen and daclogic draw about 0.32 mW against their 0.10 mW line of the
+architecture's power table (doc/notes/timing.md), which the 0.34 mW margin pays for.
 
 ## Running it
 

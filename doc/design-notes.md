@@ -22,8 +22,7 @@ the run that made them (bench, corner, and schematic with estimated wire loads o
    took 103 s, of which 84 s was matrix load (the PSP devices dominate). The default reltol did
    not hold up (item 5): the whole-circuit decks run at reltol = 1e-4.
 4. **stab: 1 TOhm holds and floating class AB gates.** The architecture's stab bench holds the
-   floating nodes with 1 TOhm and lets the class AB gates float in p2. Tried here (tools/gen/
-   gen_stab.py variants, tt): with 1 TOhm holds (and gmin = 1e-15) the operating point came out
+   floating nodes with 1 TOhm and lets the class AB gates float in p2. Tried here (variants of the stab deck, then written by a generator, tt): with 1 TOhm holds (and gmin = 1e-15) the operating point came out
    with integ1's output common mode 0.48 V below vcmo, and with 1 GOhm holds plus 1 GOhm holds
    on the four class AB gates (reached by their hierarchical names, x1v.xota.gna) and the refresh
    switches open, the p2 operating point came out 0.46 V low; in both the bench's 50 mV check
@@ -195,23 +194,113 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
 3. **Trapezoidal integration stopped the whole circuit on the extraction.** Trap with KLU and a
    2 ns maximum step ran the 30-cycle cut of mod_dc 1.56 times faster than gear with a 1 ns step,
    and none of 8 perturbed runs at tt and 8 at ss_cold stopped (doc/notes/simulation.md, 4), all
-   on the schematic. In the first CI run with the extracted integ1 and these options, mod_dc at ss_cold stopped with 'timestep too small' at 6.56 us (node refp). The
-   extraction adds 684 capacitors, many of a fraction of a fF across the switches. In the earlier
-   clean-specification run, the eight gear runs on the extraction had gone 40 minutes each
-   without a stop. Fix: the three whole-circuit decks are back on gear with a 1 ns step, and the
-   speed-up is lost (Run time).
+   on the schematic. In the first CI run with the extracted integ1 and these options, mod_dc at
+   ss_cold stopped with 'timestep too small' at 6.56 us (node refp). A 40-cycle cut of the same
+   deck at ss_cold stopped at the same 6.558 us. Cause: the node that ngspice names, refp, has
+   the bench's 10 ohm and 100 pF, a pole at a 1 ns time constant. Trapezoidal integration does
+   not damp a pole faster than its step, and a 2 ns step is twice that time constant. With the
+   damping option xmu = 0.45 the same 2 ns run went through, which points at that pole. Why
+   the schematic runs did not stop is not known (the extraction adds 684 capacitors, many of a
+   fraction of a fF across the switches). Fix: trapezoidal integration with KLU and the
+   step held to 1 ns. None of eight perturbed 40-cycle runs at tt and eight at ss_cold stopped
+   (Run time).
 
+## Run time (design-review R8, R12, R17)
 
-## Run time (design-review R8)
+Each ngspice run takes one core (`num_threads=1`), and signoff runs up to eight side by side on
+this 8-core machine, so a run's wall time is its core time. The times below come from the run
+folders of each CI run (first to last file of the folder) and, for the long benches, from the
+CPU time that the kernel counted for each ngspice process. They agree within 1 %.
 
-The whole-circuit tt run of mod_dc in the CI run of commit 9a28b69 (schematic, reltol 1e-4, default
-trtol, maximum step 1 ns, only the measured nodes saved): 62.5 us of transient in 1679 s wall
-(07:31:22 to 07:59:21), side by side with seven other mod_dc runs on 8 cores; 263,500 time
-points, mean step 0.237 ns (median 0.016 ns: the steps crowd at the clock edges). The circuit has
-416 MOS counted with their m multiples (ota1 82, ota2 73, clkgen 80, daclogic 32, comp 27, the
-integrators' switches and CMFBs the rest). The whole CI run took 2540 s on 8 cores. On a 2-core
-machine the eight 28-minute mod_dc runs alone would need about 2 hours: over the 240 core-minute
-aim of the architecture, and a risk for CI's 120 minutes there; not yet addressed.
+**Before.** The CI run of commit 9a28b69 (schematic, gear, reltol 1e-4, 1 ns maximum step) took
+2540 s on 8 cores, about 300 core-minutes. Its mod_dc tt run simulated 62.5 us in 1679 s with
+263,500 time points, a mean step of 0.237 ns and a median of 0.016 ns, because the steps crowd
+at the clock edges. The matrix load of the PSP devices is 81 % of a run, and the truncation-error
+test rejects a quarter to a third of the steps (doc/notes/simulation.md, 4).
+
+**Attempts to speed up the whole-circuit transient.**
+
+1. Looser truncation control (reltol 1e-3, or trtol 20) stopped runs with 'timestep too small'
+   at clock edges (Benches and simulation, 5).
+2. Gear with KLU, maxord, itl4, rshunt, vntol, abstol, and a 2 ns or 5 ns maximum step, on a
+   30-cycle cut at tt. KLU saves 6 % of a run (factor and solve only). The longer steps and a
+   looser abstol save 2 to 10 % of the iterations and move v2 five to seventeen times further
+   from a tight reference, so none was taken (doc/notes/simulation.md, 4).
+3. Trapezoidal integration with KLU and a 2 ns maximum step ran the cut 1.56 times faster (102.8 s
+   against 160.2 s, sixteen perturbed runs at tt and ss_cold, none stopped) and the full tt run
+   1.57 times faster, on the schematic. On the extracted integ1 it stopped mod_dc at ss_cold in CI,
+   so the decks went back to gear (The drawn integ1, 3), and CI took 536 core-minutes (below).
+4. Trapezoidal integration with KLU at the 1 ns step, on the extracted integ1. The decks that the
+   CI run of commit 26c2757 wrote for mod_dc at tt and ss_cold were cut to 40 cycles (past the
+   6.56 us stop) and run with ngspice directly, five at a time, with the options changed:
+
+   | corner | options | iterations | time points | rejected | time | v1 diff | v2 diff |
+   |---|---|---|---|---|---|---|---|
+   | tt | gear, 1 ns (the decks of 26c2757) | 139,928 | 41,608 | 10,444 | 338.6 s | 0 | 0 |
+   | tt | gear, KLU, 1 ns | 140,048 | 41,658 | 10,478 | 297.6 s | 0.2 uV | 1.7 uV |
+   | tt | trap, KLU, 1 ns | 106,153 | 30,293 | 6,814 | 214.6 s | 4.0 uV | 42 uV |
+   | tt | trap, KLU, 2 ns | 99,348 | 27,305 | 7,068 | 193.5 s | 8.0 uV | 81 uV |
+   | tt | trap, KLU, 2 ns, xmu 0.45 | 98,831 | 27,244 | 7,038 | 213.4 s | 25 uV | 420 uV |
+   | ss_cold | gear, 1 ns | 144,070 | 42,709 | 10,941 | 378.9 s | 0 | 0 |
+   | ss_cold | gear, KLU, 1 ns | 144,167 | 42,739 | 10,983 | 322.1 s | 0.5 uV | 9.6 uV |
+   | ss_cold | trap, KLU, 1 ns | 109,353 | 30,861 | 7,099 | 257.3 s | 4.3 uV | 45 uV |
+   | ss_cold | trap, KLU, 2 ns | stopped at 6.558 us, 'timestep too small' (node refp) | | | | | |
+   | ss_cold | trap, KLU, 2 ns, xmu 0.45 | 103,263 | 27,869 | 7,365 | 251.4 s | 17 uV | 294 uV |
+
+   The differences are the largest over cycles 5 to 39 in v1 and v2, sampled 2 ns before each
+   CLK fall, against gear at 1 ns. Every run that finished gave the same bits. The ss_cold gear
+   run overlapped the next batch by about two minutes, so its time is a little long. On the
+   extraction KLU alone saves 12 to 15 %. Trap at 1 ns is 1.58 times faster than gear at tt and
+   1.47 times at ss_cold, and differs from gear by about as much as gear at 1 ns differs from a
+   tight reference on the schematic (3.7 uV and 33 uV, doc/notes/simulation.md, 4). Eight
+   perturbed runs at each corner (cw_v2p = 15 fF + k fF, k = 0 to 7, seven at a time) all
+   reached the end: none of 16 stopped, in 230 to 244 s at tt and 240 to 257 s at ss_cold. The
+   three whole-circuit decks now use trap, KLU and the 1 ns step.
+
+**After.** Two CI runs on the extracted integ1, one before and one after attempt 4, each a whole
+`bash .ci/run` on a clean clone on this 8-core machine:
+
+| bench | runs | commit 26c2757 (gear): core-minutes | a run | commit 13ddb82 (trap, KLU): core-minutes | a run |
+|---|---|---|---|---|---|
+| mod_dc | 8 | 368.8 | 43.2 to 48.5 min | 232.5 | 27.6 to 31.0 min |
+| offset | 10 | 66.3 | 6.2 to 7.3 min | 38.1 | 3.6 to 4.0 min |
+| startup | 4 | 53.4 | 12.5 to 14.2 min | 33.3 | 7.9 to 8.9 min |
+| stab | 4 | 19.4 | 4.2 to 5.3 min | 16.9 | 3.8 to 4.9 min |
+| settle (notad2.toml and integ1.toml) | 8 | 18.2 | 1.9 to 2.8 min | 18.6 | 1.9 to 2.8 min |
+| blk_comp, blk_daclogic, blk_clkgen, blk_outinv | 16 | 10.0 | 0.05 to 1.1 min | 9.1 | 0.05 to 1.0 min |
+| ota_dc, and its rerun for the planted fault | 8 | 0.1 | under 2 s | 0.1 | under 2 s |
+| total | 58 | 536 | | 349 | |
+| CI wall time | | 4504 s | | 2964 s | |
+
+stab, settle and the leaf-cell benches do not use the whole-circuit options, so they did not
+change. The three whole-circuit benches ran 1.59 to 1.74 times faster, and CI as a whole 1.52
+times (wall) and 1.54 times (core-minutes). Against the aim of 1.5 times at tt, the 40-cycle cut
+ran 1.58 times faster and the eight full mod_dc runs 1.59 times. Every figure of the two runs agrees to its printed digits except power (0.700963
+against 0.70117 mW, the method difference seen on the schematic), one mismatch seed of mod_dc
+(0.218 against 0.2301 %FS, seed 4) and the offset's bounds (-5.9856 and 6.5967 against -5.9839
+and 6.5969 mV). On trap, a mod_dc run on the extraction takes about 29 min, close to the 28 min
+that it took on gear on the schematic, so CI is 49 core-minutes over the first landing's, with
+the extracted benches added.
+
+**The agreement run (R17).** A 200-cycle run of the extracted integ1 loaded by integ2 at tt,
+with phases and bits from bench sources (gear, 1 ns maximum step), took 6.5 min of one core.
+With trap at the same step it should take about 4 min, if the whole-circuit ratio holds; that
+was not run.
+
+**Projection for the model, the budget and the decimator.** The model bench at each corner adds
+the 200-cycle run (4 to 6.5 min), integ1 steps at several |delta| (about 2 min a step deck, as
+settle), the ota_dc sweep and .noise (seconds) and the Verilator spectra (about a minute): about
+10 core-minutes a corner, 40 for four corners, and 40 more when the planted model fault reruns
+it. The budget's short whole-circuit power run and integ1 step add about 15 at tt, and the
+decimator's benches and its OpenROAD flow about 10. CI would then take about 455 core-minutes:
+about 60 to 70 minutes on 8 cores, bounded below by the 31-minute mod_dc runs, and about
+4 hours on 2 cores.
+
+**Two cores.** The locked rows fix the eight 320-cycle mod_dc runs (four corners, four mismatch
+seeds). At 29 min each they alone need 116 minutes on 2 cores. To keep the whole CI within 120
+minutes there, with the model added, a run would have to take about 8 minutes, three to four times
+faster than now and beyond every lever measured above. The row ci-time-2core stays in
+signoff/pending with these figures.
 
 ## Crossings
 

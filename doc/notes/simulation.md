@@ -219,8 +219,8 @@ the gear reference in v1 and v2 (sampled late in p1 of cycles 5 to 29) and its p
 
 ### Trap, KLU, 2 ns maximum step, on the schematic
 
-These options were taken into the decks and later withdrawn, because they stopped a run on the
-extracted integ1 (doc/design-notes.md, The drawn integ1, 3).
+These options were taken into the decks. On the extracted integ1 the 2 ns step stopped a run, and
+the decks now hold the step to 1 ns (doc/design-notes.md, The drawn integ1, 3, and Run time).
 
 We count over eight perturbed 30-cycle runs, at tt and at ss_cold (the corner where the doc
 history saw runs stop).
@@ -266,7 +266,6 @@ Both are 1.56 times faster, and the offset samples move by 1 uV at most.
 
 ## Not run
 
-- The trap options were counted at tt and ss_cold on 30-cycle cuts only. At ss_hot and ff_cold,
-  and on mod_dc's mismatch samples, they were not run on the schematic. On the extracted integ1
-  they stopped mod_dc at ss_cold in CI, and the decks went back to gear (doc/design-notes.md, The
-  drawn integ1, 3).
+- The 2 ns trap options were counted at tt and ss_cold on 30-cycle cuts only, on the schematic.
+  At ss_hot and ff_cold, and on mod_dc's mismatch samples, they were not run. On the extracted
+  integ1 they stopped mod_dc at ss_cold in CI (doc/design-notes.md, The drawn integ1, 3).
