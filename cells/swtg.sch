@@ -36,5 +36,5 @@ C {devices/lab_pin.sym} 1120 118 0 1 {name=l_1120_118 lab=b}
 C {devices/lab_pin.sym} 1120 148 0 1 {name=l_1120_148 lab=vdda}
 T {Twice the NMOS width for the weaker holes.
 Conducts at levels near VDDA} 1220 118 0 0 0.2 0.2 {layer=8}
-T {Unit switch, instances set m. About 0.65 kOhm on at 1.65 V (tt), so with m=2
-two switches in series charge CS1 (1 pF) with a tau near 0.7 ns.} 400 40 0 0 0.2 0.2 {layer=4}
+T {Unit switch, repeated where more width is needed. About 0.65 kOhm on at 1.65 V (tt),
+so two units in parallel at each plate of CS1 (1 pF) give a tau near 0.7 ns.} 400 40 0 0 0.2 0.2 {layer=4}

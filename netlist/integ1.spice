@@ -34,6 +34,7 @@ xssn1 tn sn p2 p2b vdda vss swtg
 xssn2 tn sn p2 p2b vdda vss swtg
 
 * CS1, 4 x 250 fF a side
+* 1 pF keeps the sampled kT/C near 11 uV rms in band at OSR 128.
 * Unit 12.85u square: 1.5 fF/um^2 and 0.04 fF/um of perimeter. Top plates face the summing node.
 xcsp1 tp lp cap_cmim w=12.85u l=12.85u
 xcsp2 tp lp cap_cmim w=12.85u l=12.85u
@@ -45,6 +46,7 @@ xcsn3 tn ln cap_cmim w=12.85u l=12.85u
 xcsn4 tn ln cap_cmim w=12.85u l=12.85u
 
 * CI1, 24 x 250 fF a side
+* 6 pF for a1 = CS1/CI1 = 1/6, from the same unit so that the ratio tracks.
 xcip1 sp outp cap_cmim w=12.85u l=12.85u
 xcip2 sp outp cap_cmim w=12.85u l=12.85u
 xcip3 sp outp cap_cmim w=12.85u l=12.85u

@@ -32,6 +32,8 @@ xdcn tdn vcmi p1 p1b vdda vss swtg
 xdsn tdn sn p2 p2b vdda vss swtg
 
 * CS2 3 x 100 fF, CD2 100 fF, CI2 6 x 100 fF a side
+* a2 = CS2/CI2 = 1/2 and CD2/CI2 = 2 a1 a2 = 1/6. integ2's noise and mismatch are shaped by the
+* first loop, so a 100 fF unit serves.
 * Unit 8.11u square. Top plates face the summing node.
 xcsp1 tsp lsp cap_cmim w=8.11u l=8.11u
 xcsp2 tsp lsp cap_cmim w=8.11u l=8.11u

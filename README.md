@@ -27,7 +27,9 @@ Every row of the locked limits (signoff/notad2.limits.toml), with the figure tha
 measured at each corner in the CI run named below. "extracted integ1" marks a bench whose circuit
 holds the drawn first integrator, simulated from its extraction (capacitance only), with the other
 blocks on the schematic with estimated wire loads; "schematic" marks a bench with no drawn block
-in it. Model and logic rows are pending because those parts are not built yet. "met" and "unmet"
+in it. signoff's own report of notad2.toml labels every figure "schematic", because that
+configuration is of kind models; its run folders hold the extracted integ1 (signoff/pending,
+tool-extracted-label). Model and logic rows are pending because those parts are not built yet. "met" and "unmet"
 are the sign-off's verdicts on the row, and "pending" rows stand in signoff/pending with their
 reason.
 
