@@ -67,8 +67,9 @@ SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for signoff/notad2.toml, C
 (49 min), 349 core-minutes of simulation (doc/design-notes.md, Run time). The commits after it
 change only documents, a comment in benches/mod_dc.sp, the pending list's reasons and
 tools/results_table.py, which wrote the table from that run's build/signoff/notad2. The whole
-CI ran again on a clean clone of commit ee61814, with those changes, in 2640 s, with the same
-verdicts and the same figures. The project's own rows on the leaf cells (clk_gap12, clk_gap21,
+CI ran again on clean clones of commit ee61814 (2640 s) and of bb3404d (2610 s, which adds size
+comments to the integrator netlists and swtg.sch and one pending row), with the same verdicts and
+the same figures. The project's own rows on the leaf cells (clk_gap12, clk_gap21,
 clk_delay1, clk_delay2, clk_p1_width, clk_p2_width, comp_decision, comp_correct, dac_overlap,
 outinv_levels) were met at all four corners in the same run, with the closest, clk_gap12, at
 2.30 ns against 2 ns at ff_cold.
