@@ -94,7 +94,11 @@ build/layout/integ1.gds: layout/integ1.tcl tools/fix_rhigh.py
 	@grep -q '^integ1 ' build/layout/integ1.log || { cat build/layout/integ1.log; echo "magic stopped early"; exit 1; }
 	$(PY) tools/fix_rhigh.py build/layout/integ1_magic.gds $@
 
-budget model decim datasheet:
+# The error budget at the design point (tt); `signoff sim signoff/notad2.toml budget` checks it.
+budget:
+	$(PY) budget/budget.py
+
+model decim datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -87,7 +87,7 @@ spread from -2.13 to 4.08 mV, with a mean of 0.31 mV and 3 sigma of 6.29 mV. Its
 3 sigma (6.6 mV) is above the 5 mV line of the architecture's error budget. The locked row only
 reports it.
 
-Not met or not built: the model rows, the decimator rows, the budget, the datasheet and the two
+Not met or not built: the model rows, the decimator rows, the datasheet and the two
 planted faults that come with the model and the logic (signoff/pending). The stab bench departs
 from design-review R4 in two stated ways (signoff/pending, stab-r4-holds). CI on a 2-core
 machine would take about 3 hours (signoff/pending, ci-time-2core). The power is met at
@@ -116,8 +116,9 @@ integ1 with layout/integ1.tcl in Magic and write build/layout/integ1.gds), `make
 cells' own benches), `make crossings` (each block's bench at the corners where process,
 passives, temperature and supply cross, from sim/crossings.toml, outside CI; table in
 build/crossings/table.md). `make sim` also takes TEMP and VDD off the locked corners
-(CORNER=ff TEMP=85 VDD=3.0). `make budget`, `make model`, `make decim` and `make datasheet` are
-not built yet and exit non-zero saying so.
+(CORNER=ff TEMP=85 VDD=3.0). `make budget` prints the error budget at the design point (budget/budget.py), and
+the bench `budget` holds it against ngspice (doc/design-notes.md, Error budget). `make model`,
+`make decim` and `make datasheet` are not built yet and exit non-zero saying so.
 
 ## Files
 
@@ -132,6 +133,7 @@ not built yet and exit non-zero saying so.
 - `signoff/` the configurations (notad2.toml of kind models, integ1.toml of kind analog for the
   drawn integ1), the locked limits (an unchanged copy), and the pending list. `sim/crossings.toml`
   holds the crossing corners, outside CI.
+- `budget/` the error budget (budget.py), its command bench (bench.py) and the bench's decks.
 - `tests/` pytest on the project's scripts; `tests/faults/` the planted faults.
 - `doc/design_review.rst` the review table; `doc/design-notes.md` design failures, their causes
   and fixes; `doc/notes/` block and simulation notes.

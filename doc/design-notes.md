@@ -331,3 +331,68 @@ locked one reaches. doc/notes/simulation.md has the same crossings on the schema
 | comp_correct | blk_comp.ok | min 1 | 1 | 1 | 1 | 1 | 1 |
 | dac_overlap | blk_daclogic.overlap_ns | max 0 ns | 0 | 0 | 0 | 0 | 0 |
 | outinv_levels | blk_outinv.bs_ok | min 1 | 1 | 1 | 1 | 1 | 1 |
+
+## Error budget
+
+`make budget` runs budget/budget.py, which reads CS1, CI1, CS2, CD2 and CI2 from the integrator
+netlists and counts the switch gates and wire loads on every clock and DAC line through
+notad2.spice, integ1.spice, integ2.spice and cmfb.spice. The command bench `budget`
+(budget/bench.py) runs two decks beside each other on the extracted integ1 and prints the budget's
+figures beside the simulated ones:
+- budget/power.sp, mod_dc's whole circuit cut to 40 cycles, with the mean VDDA power over
+  cycles 24 to 40 (the power is within 0.5 % of its final value from cycle 18);
+- budget/step.sp, settle's full reference step moved to cycle 6 with p2 held for 1 us.
+
+The budget at tt, 3.3 V, 27 C (`python3 budget/budget.py`):
+
+| line | budget |
+|---|---|
+| a1, a2, CD2/CI2 | 0.1667, 0.5000, 0.1667 |
+| kT/C noise in band | 11.39 uV rms |
+| quantization noise, ideal loop, -40 dBFS | 18.21 uV rms |
+| SQNR of the ideal loop at -3 dBFS | 86.4 dB |
+| total noise with the OTA allocations (6, 7, 6, 1 uV) | 24.15 uV rms, DR 89.3 dB |
+| beta, C_L,eff, gm1 | 0.833, 1.499 pF, 323 uS |
+| time constant, slewing, time to 0.05 % | 5.56 ns, 19.0 ns, 53.0 ns |
+| settling error at 85 ns | 1.6e-4 % |
+| ota1 A0 and q2 (ota_dc sweep at tt, 78.67 dB at 0 V, 78.37 dB at 0.6 V) | 78.67 dB, -0.094 1/V^2 |
+| HD3 from A(v) at -3 dBFS | -146 dBc |
+| power: ota1, ota2, bias, clkgen, daclogic, comp | 0.317, 0.139, 0.073, 0.117, 0.017, 0.007 mW |
+| power, total | 0.669 mW |
+
+The same figures against ngspice, from `signoff sim signoff/notad2.toml budget --corner tt`
+(extracted integ1, other blocks schematic with wire estimates). The run took 203 s of wall time
+and about 4.5 core-minutes (power deck 201 s, step deck 70 s):
+
+| figure | budget | ngspice | deviation | row |
+|---|---|---|---|---|
+| power | 0.6688 mW | 0.7065 mW | -5.34 % | budget_power, +-12 % |
+| time constant | 5.563 ns | 6.127 ns | -9.21 % | budget_tau, +-30 % |
+| time to 0.05 % | 53.05 ns | 56.49 ns | | |
+| settling error at 85 ns | 1.6e-4 % | 0.0059 % | | |
+| a1 of the extracted integ1 | 0.16667 (schematic) | 0.16667 | | |
+
+The simulated time constant is fitted between the 2 % and 0.1 % crossings of the error. Below
+0.05 % the error decays more slowly than one pole (about 14 ns between 60 and 85 ns), and that
+tail sets the 0.0059 % at 85 ns, which agrees with the settle bench's 0.00595 % at tt. The
+budget's single pole does not hold this tail, so its error at 85 ns is not judged. The
+simulated power is 0.8 % above mod_dc's 0.7010 mW over cycles 64 to 320.
+
+Failures met while building the budget:
+1. **Time constant 42 % short.** The first budget counted the class AB sources' coupled gm
+   (0.57 of the input gm) in the settling and a slewing current of twice the tail, and gave
+   3.54 ns and 31 ns to 0.05 % against 6.13 ns and 56.5 ns on the step bench. The step shows
+   v1 first thrown 3.5 steps the wrong way by the summing-node jump, then recovering at about
+   30 V/us, which is the tail current into C_L,eff. Fix: the settling takes the input pair's gm
+   alone and slews at the tail current; the coupled gm still sets the loop's crossover in the
+   stab bench, where small signals are measured.
+2. **ngspice loaded no device model.** A deck run by hand with the kit's .spiceinit loaded the
+   OSDI libraries of another kit, because the shell's PDK variable named it. Fix: the bench
+   writes the .spiceinit with the kit's directory spelled out and runs ngspice with
+   PDK=ihp-sg13g2.
+3. **A garbled capacitor value was read.** The first number parser accepted `w=10x` as 10,
+   because SPICE ignores trailing letters. The test case (tests/cases/budget_caps.spice) caught
+   it, and the parser now accepts only SPICE's scale suffixes.
+
+Not done: the budget's noise lines for ota1 (thermal, Rb refresh, flicker) are the error
+budget's allocations, not figures computed here or from .noise, and the bench runs at tt only.
