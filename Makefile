@@ -94,7 +94,11 @@ build/layout/integ1.gds: layout/integ1.tcl tools/fix_rhigh.py
 	@grep -q '^integ1 ' build/layout/integ1.log || { cat build/layout/integ1.log; echo "magic stopped early"; exit 1; }
 	$(PY) tools/fix_rhigh.py build/layout/integ1_magic.gds $@
 
-budget model decim datasheet:
+# The sinc3 decimator: its Icarus bench and reset test, then its stock OpenROAD flow (about 3 min).
+decim:
+	signoff sim $(CONFIG) decim_tb decim_reset decim_flow
+
+budget model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

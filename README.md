@@ -8,14 +8,14 @@ differential. Its first integrator's amplifier is a single-stage class AB folded
 inputs drive the output current sources through cap_cmim coupling capacitors, biased by rhigh
 resistors through switches that conduct only in the sampling phase, so slewing does not cost
 quiescent current. A plain inverter carries the bitstream down to the 1.2 V standard-cell supply
-of a sinc3 decimator (not built yet).
+of a sinc3 decimator by 32.
 
 ```
  INP,INN ─►┌────────────┐ v1 ┌────────────┐ v2 ┌───────────┐ Q ┌────────┐ BS ┌────────────┐
  (100 Ω)   │ integ1     ├───►│ integ2     ├───►│ comp      ├──►│ outinv ├───►│ decim sinc3├─► DOUT[15:0]
  REFP,REFN►│ CS1 CI1    │    │ CS2 CD2 CI2│    │ StrongARM │   │ @VDDD  │    │ ÷32 @VDDD  ├─► DVALID
            │ ota1 cmfb  │    │ ota2 cmfb  │    │ + SR latch│   └────────┘    └────────────┘
-           └──▲───▲─────┘    └──▲───▲─────┘    └──▲───┬────┘                 (not built yet)
+           └──▲───▲─────┘    └──▲───▲─────┘    └──▲───┬────┘
               │   └─rp,rn───────┼───┴──── daclogic ◄──┘ Q,QB
  CLK ─► clkgen ─ p1 p1d p2 p2d (and bars) to every switch, the comparator strobe, daclogic
  IBIAS ─► bias ─ ib1 ib2 (currents), vcmi, vcmo
@@ -97,8 +97,10 @@ architecture's power table (doc/notes/timing.md), which the 0.34 mW margin pays 
 ## Running it
 
 The project needs these tools on the machine (the `chip` machine has them): the sign-off command
-`signoff`, ngspice 45, xschem, Magic, netgen, KLayout with its Python module, GNU make, Python 3
-with numpy, scipy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk).
+`signoff`, ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow, with yosys, openroad and sta),
+GNU make, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`
+(default /opt/pdk).
 `signoff` is the project's sign-off: it runs the benches at the locked corners, checks the drawn
 integ1 (DRC, LVS, extraction) and holds every figure to the specification. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
@@ -116,8 +118,9 @@ integ1 with layout/integ1.tcl in Magic and write build/layout/integ1.gds), `make
 cells' own benches), `make crossings` (each block's bench at the corners where process,
 passives, temperature and supply cross, from sim/crossings.toml, outside CI; table in
 build/crossings/table.md). `make sim` also takes TEMP and VDD off the locked corners
-(CORNER=ff TEMP=85 VDD=3.0). `make budget`, `make model`, `make decim` and `make datasheet` are
-not built yet and exit non-zero saying so.
+(CORNER=ff TEMP=85 VDD=3.0). `make decim` runs the decimator's Icarus bench, its reset test and
+its stock OpenROAD flow through `signoff sim`. `make budget`, `make model` and `make datasheet`
+are not built yet and exit non-zero saying so.
 
 ## Files
 
@@ -132,6 +135,10 @@ not built yet and exit non-zero saying so.
 - `signoff/` the configurations (notad2.toml of kind models, integ1.toml of kind analog for the
   drawn integ1), the locked limits (an unchanged copy), and the pending list. `sim/crossings.toml`
   holds the crossing corners, outside CI.
-- `tests/` pytest on the project's scripts; `tests/faults/` the planted faults.
+- `decim/decim.sv` the sinc3 decimator, `decim/tb/` its Icarus bench and reset test; `flow/` its
+  stock OpenROAD flow (config.mk, constraint.sdc, run.sh) and the OpenSTA script that times the
+  routed design at each corner.
+- `tests/` pytest on the project's scripts; `tests/faults/` the planted faults; `tests/cases/`
+  test inputs.
 - `doc/design_review.rst` the review table; `doc/design-notes.md` design failures, their causes
   and fixes; `doc/notes/` block and simulation notes.

@@ -205,6 +205,97 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    step held to 1 ns. None of eight perturbed 40-cycle runs at tt and eight at ss_cold stopped
    (Run time).
 
+## The sinc3 decimator
+
+decim/decim.sv maps each BS bit to +1 or -1 and feeds three 17-bit integrators clocked at
+5.12 MHz. A 5-bit count marks every 32nd edge, at which the three differentiators take integ3 and
+the word is registered, with dvalid high for that one cycle. Wrap-around in 17 bits is exact,
+because the true output lies between -32768 and +32768. Only +32768 (all ones) leaves the 16-bit
+range, and it is saturated to +32767. rst_n clears every register at once, and its release
+passes through a two-register synchroniser, so the first word follows 34 rising edges after
+rst_n rises and holds the 29 bits sampled after the synchroniser's two.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 1.2 V copy of CLK, 5.12 MHz, rising edge used |
+| rst_n | in | reset, active low, asynchronous assertion |
+| bs | in | bitstream, 1 is +1 and 0 is -1 |
+| dout[15:0] | out | word, two's complement, 32768 times the input as a share of full scale |
+| dvalid | out | one-cycle pulse with each word (160 kS/s) |
+
+| register | bits | loaded |
+|---|---|---|
+| reset_sync | 2 | every edge |
+| integ1, integ2, integ3 | 3 x 17 | every edge |
+| count | 5 | every edge |
+| delay1, delay2, delay3 | 3 x 17 | every 32nd edge |
+| dout | 16 | every 32nd edge |
+| dvalid | 1 | every edge |
+
+**Benches.** decim/tb/decim_tb.sv compares each word with a direct sum of the last 94 bits
+weighted by the coefficients of (1 + z^-1 + ... + z^-31)^3, which it builds by convolution, with
+the same saturation. It also fails a word that is unknown, missing or out of phase. The stimulus
+is a plain second-order loop in real numbers (a 0.8 full-scale sine over 800 words, five DC levels
+from -0.9 to 0.85 over 40 words each), 60 words of random bits, 8 words each of all ones, all
+zeros, alternating bits and ones after zeros, and a reset asserted 13 edges into a word followed
+by 100 more words. An optional `+bits=FILE` (one bit a line) adds a segment after a reset of its
+own. decim/tb/decim_reset_tb.sv resets the design from the unknown power-up state and then from
+random values deposited in every register, and counts unknown bits of dout and dvalid over the
+400 edges after each reset. It also prints how many of those edges differ between the two runs.
+
+| bench | figures (`signoff sim`, tt) | run time |
+|---|---|---|
+| decim_tb | failures = 0, words = 1192 | 1.2 s |
+| decim_reset | unknowns = 0, differs = 0 | 0.8 s |
+| decim_flow | violations = 0, slack_slow_ns = 0.287, slack_fast_ns = 0.122 | 2 min 19 s to 2 min 37 s (three runs) |
+
+Before committing, six edits of the RTL were run through the benches by hand: a count ending at
+30, a wrong differentiator input, no saturation, the input sign swapped, an extra dvalid, and
+integ3 left out of reset. decim_tb failed every one (12 to 2384 failures). The reset test failed
+each of three edits that leave one register out of reset (integ3, count, dvalid). The count ending at 30 is the planted fault
+(tests/faults/decim_count_off_by_one.patch, caught by spec:decim_bench in `signoff run --only
+faults`).
+
+**Timing constraint.** flow/constraint.sdc holds the clock and the port budgets:
+
+| item | value |
+|---|---|
+| clock | 195.3125 ns (5.12 MHz), 0.5 ns setup uncertainty |
+| bs | valid 30 ns after the falling edge of CLK, captured at the next rising edge (67.66 ns budget) |
+| dout, dvalid | half the period left to the receiver, which is assumed to capture at the rising edge |
+| rst_n | false path, as it only reaches the synchroniser |
+| derate | 0.95 early, 1.05 late, on cells and wires |
+
+The bs path has 64.70 ns of slack at the slow corner, so BS may arrive about 94 ns after the
+falling edge, three times its stated 30 ns. Hold is the close side: register to register, with
+0.287 ns at slow and 0.122 ns at fast.
+
+**Flow.** flow/run.sh runs the stock ORFS flow on platform ihp-sg13g2 (CORNERS = slow fast,
+HOLD_SLACK_MARGIN 0.05 ns, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100, tracks at 0.48 by 0.42 um on
+Metal1 to Metal5, layer adjustment 0.3, fill without decaps), with NUM_CORES = 2 and its work
+folder in the run folder. OpenSTA then times the routed netlist with its extracted SPEF, one
+Liberty corner loaded at a time, and flow/figures.py takes the router's violation count and the
+worst of setup and hold at each corner. Our run gave 1191 standard cells (126 registers, 41 clock
+buffers, 83 repair buffers) on 17,464 um2, 43 % of the core, and a 56,959 um2 die. Detailed routing
+took 93 s of the 2.6 minutes in the first complete run. The flow's `make lvs` and KLayout DRC were
+not run, and the routed netlist was not simulated.
+
+**What failed on the way.**
+
+1. **The clock tree step stopped with RSZ-0060 (maximum buffer count).** The first flow run
+   inserted 240 hold buffers after the clock tree and still had -0.26 ns of hold slack. Cause:
+   the 0.5 ns clock uncertainty also applied to hold, so every back-to-back register pair
+   (integrators, synchroniser) needed 0.5 ns of added delay. Fix: the uncertainty is given for
+   setup only, with a hold margin of 0.05 ns in the flow. The step then found no hold violation.
+2. **The slack figures came out as 0.000 at both corners.** The first sta.tcl read them with
+   `sta::worst_slack_cmd`, which returned 0 in this OpenSTA, although its own reports showed
+   64.704 and 0.287 ns. Zero meets the rows' minimum of 0, so the error would have passed. Fix:
+   the script uses `worst_slack -max` and `worst_slack -min`, and their values match the printed
+   paths.
+3. **The first bench run called every word out of phase.** The bench released rst_n after a
+   falling edge and then waited for the next falling edge, so it missed the first rising edge
+   after reset. Fix: the release is scheduled inside the cycle sequence, and no edge is skipped.
+
 ## Run time (design-review R8, R12, R17)
 
 Each ngspice run takes one core (`num_threads=1`), and signoff runs up to eight side by side on
