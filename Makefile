@@ -98,7 +98,11 @@ build/layout/integ1.gds: layout/integ1.tcl tools/fix_rhigh.py
 budget:
 	$(PY) budget/budget.py
 
-model decim datasheet:
+# The sinc3 decimator: its Icarus bench and reset test, then its stock OpenROAD flow (about 3 min).
+decim:
+	signoff sim $(CONFIG) decim_tb decim_reset decim_flow
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
