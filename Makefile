@@ -102,7 +102,18 @@ budget:
 decim:
 	signoff sim $(CONFIG) decim_tb decim_reset decim_flow
 
-model datasheet:
+# The model bench at one corner, as for `make sim`: characterisation, agreement with the extracted
+# integ1, spectra on Verilator. Its records (parameters, spectrum, level sweep) go to build/model.
+model: cells layout
+	@if [ -z "$(BASE)" ]; then echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP)"; exit 2; fi
+	@mkdir -p build/model
+	set -o pipefail; signoff sim $(SIM_CONFIG) model --corner $(BASE) $(AT) | tee build/model/$(BASE).txt
+	@run=$$(ls -d build/signoff/$(basename $(notdir $(SIM_CONFIG))).sim.model/spec/model/*/ | head -1); \
+	  for f in model.par spectrum.csv levels.csv agreement.csv; do \
+	    test -s $$run/$$f || { echo "model: no $$f in $$run"; exit 1; }; cp $$run/$$f build/model/; done; \
+	  echo "records in build/model: model.par spectrum.csv levels.csv agreement.csv"
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -149,7 +149,7 @@ def stimulus(edges, u, bits, held, vdd, path):
     middle = 0.5 * (p2["rise"][1] + p2["fall"][0] + (T if p2["fall"][0] < p2["rise"][1] else 0.0))
     t_in, v_in = [0.0], [u[0]]
     for n in range(1, cycles):
-        change = bases[n - 1] + middle + 0.5 * stretch[n - 1]
+        change = bases[n - 1] + middle + stretch[n - 1]
         t_in += [change, change + 5e-9]
         v_in += [u[n - 1], u[n]]
     t_in, v_in = np.array(t_in), np.array(v_in)
@@ -187,7 +187,8 @@ def build_model(work):
 
 def write_parameters(path, p):
     lines = [f"{name} {p[name]:.9e}" for name in
-             ("vref", "a1", "a2", "b2", "load1", "load2", "vos", "comp_offset", "sigma")]
+             ("vref", "a1", "a2", "b2", "load1", "load2", "leak1", "vos", "comp_offset",
+              "sigma")]
     for name, key in (("gain1", "gain1"), ("gain2", "gain2"), ("settle", "settle")):
         xs, ys = p[key]
         lines.append(f"{name} {len(xs)}")
@@ -218,6 +219,7 @@ def run_model(binary, work, name, p, u, bits=None, v1_start=0.0, seed=SEED):
 def ideal_parameters(coefficients):
     flat = ([-1.0, 1.0], [1e9, 1e9])
     return {"vref": VREF, "a1": coefficients["a1"], "a2": coefficients["a2"], "b2": coefficients["b2"],
+            "leak1": 0.0,
             "load1": 0.0, "load2": 0.0, "vos": 0.0, "comp_offset": 0.0, "sigma": 0.0,
             "gain1": flat, "gain2": flat, "settle": ([-2.0, 2.0], [1.0, 1.0])}
 
@@ -305,7 +307,8 @@ def settling_errors(t, v1, p2, vdd, bases, step_cycles, a1):
         fall = falls[falls > rise[0]][0]
         if fall - rise[0] < HOLD:
             raise BenchError(f"integ: p2 of step cycle {n} was not held")
-        before, at85, final = np.interp([rise[0] - 1.5e-9, rise[0] + 85e-9, fall - 5e-9], t, v1)
+        # the settled value is taken before the input changes, 45 ns before p2 falls
+        before, at85, final = np.interp([rise[0] - 1.5e-9, rise[0] + 85e-9, rise[0] + 85e-9 + 0.9 * HOLD], t, v1)
         step = final - before
         if abs(step / (a1 * delta) - 1) > 0.05:
             raise BenchError(f"integ: step of {delta:+.1f} V moved v1 by {step:.4f} V")
@@ -352,9 +355,10 @@ def sampled(work, vdd):
     if len(falls) < CYCLES:
         raise BenchError(f"integ: {len(falls)} p1 falls, expected {CYCLES}")
     falls = falls[:CYCLES]
-    cm_late = np.interp(falls[WARMUP:], t, cm)
-    if np.max(np.abs(cm_late)) > 0.05:
-        raise BenchError(f"integ: output common mode {np.max(np.abs(cm_late)):.3f} V from vcmo")
+    # A held p2 moves the output common mode for a few cycles, so it is judged on the record.
+    cm_record = np.interp(falls[AGREE_START:], t, cm)
+    if np.max(np.abs(cm_record)) > 0.05:
+        raise BenchError(f"integ: output common mode {np.max(np.abs(cm_record)):.3f} V from vcmo")
     return np.interp(falls, t, v1), (t, v1, p2)
 
 
@@ -431,7 +435,7 @@ def main():
     load2 = (coefficients["cs2"] + coefficients["cd2"] + CIN2) / coefficients["ci2"]
     deltas, g = settling_errors(*waves, vdd, bases, step_cycles, coefficients["a1"])
     a_in, a_ref, vos, leak = linear_fit(v1, u, bits, range(4, AGREE_START))
-    p = dict(ideal, load1=load1, load2=load2, vos=vos, comp_offset=comp_offset,
+    p = dict(ideal, load1=load1, load2=load2, leak1=-leak - load1 / a01, vos=vos, comp_offset=comp_offset,
              gain1=(grid1, gains1), gain2=(grid2, gains2), settle=(deltas, g))
 
     # agreement, noise left out as the transistors make none in a transient
@@ -458,8 +462,9 @@ def main():
     print(f"info: a1 {coefficients['a1']:.5f}, a2 {coefficients['a2']:.5f}, b2 {coefficients['b2']:.5f} "
           f"(netlists); A1(0) {a01:.4g}, A2(0) {a02:.4g}; closed-loop band {f_cl / 1e6:.1f} MHz; "
           f"vos {1e3 * vos:.3f} mV; comparator offset {1e3 * comp_offset:.3f} mV")
-    print(f"info: integ1 over the step cycles: input coefficient {a_in:.5f}, reference coefficient "
-          f"{a_ref:.5f}, leak {leak:.2e} a cycle (not in the model)")
+    print(f"info: integ1 over the step cycles (fit, not in the model): reference transfer "
+          f"{a_ref / coefficients['a1']:.5f} a1, input transfer {a_in / a_ref:.5f} of it; leak {-leak:.2e} "
+          f"a cycle, {p['leak1']:.2e} of it beyond the finite gain (in the model)")
     print("info: g(delta) " + ", ".join(f"{d:+.2f} V {x:.5f}" for d, x in zip(deltas, g)))
     print(f"info: |v1| max {results[-3]['v1_max']:.3f} V, |v2| max {results[-3]['v2_max']:.3f} V at -3 dBFS")
 

@@ -59,6 +59,7 @@ module model_tb;
             "b2":          dut.b2 = value;
             "load1":       dut.load1 = value;
             "load2":       dut.load2 = value;
+            "leak1":       dut.leak1 = value;
             "vos":         dut.vos = value;
             "comp_offset": dut.comp_offset = value;
             "sigma":       sigma = value;

@@ -18,6 +18,7 @@ module modulator #(
   real vref;               // differential reference, V
   real a1, a2, b2;         // CS1/CI1, CS2/CI2, CD2/CI2
   real load1, load2;       // input capacitance over CI seen by each summing node in p2
+  real leak1;              // integ1's charge lost a cycle through the Rb refresh path, per volt
   real vos;                // input offset of the first integrator, V
   real comp_offset;        // comparator offset referred to v2, V
 
@@ -53,14 +54,15 @@ module modulator #(
 
   // LOOP
   // Each integrator adds its charge transfer and loses the charge that the finite gain leaves
-  // on the capacitors at its summing node (load * v / A(v)).
+  // on the capacitors at its summing node (load * v / A(v)); integ1 also leaks through the Rb
+  // refresh of its class AB gates while CS2 loads it in p1.
   real delta1, step1, step2, ysign;
 
   always_comb begin
     y = force_bit ? y_forced : (v2 + comp_offset > 0.0);
     ysign = y ? 1.0 : -1.0;
     delta1 = u + noise + vos - ysign * vref;
-    step1 = a1 * settling(delta1) * delta1 - load1 * v1 / gain1(v1);
+    step1 = a1 * settling(delta1) * delta1 - load1 * v1 / gain1(v1) - leak1 * v1;
     step2 = a2 * v1 - b2 * ysign * vref - load2 * v2 / gain2(v2);
   end
 

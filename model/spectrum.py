@@ -14,9 +14,9 @@ def blackman_harris(n):
 
 
 def coherent_bin(frequency, n, fs=FS):
-    """The odd bin nearest to a frequency, so that the tone fits the record exactly."""
-    k = int(round(frequency * n / fs))
-    return k if k % 2 else k + 1
+    """The odd bin nearest to a frequency, so that the tone fits the record exactly and meets
+    every phase once."""
+    return 2 * int(round((frequency * n / fs - 1) / 2)) + 1
 
 
 def power_spectrum(samples):
