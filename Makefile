@@ -2,6 +2,7 @@
 #   make sim [CORNER=tt|ss|ff|NAME] [TEMP=..] [VDD=..]   corner benches through `signoff sim`
 #   make crossings                                     the crossing corners of sim/crossings.toml
 #   make test                                          pytest on the project's scripts, then signoff run
+#   make datasheet [RUNS=folder ...] [DATASHEET_FLAGS=--no-model]   doc/datasheet.md from signoff runs
 SHELL := /bin/bash
 CORNER ?= tt
 TEMP ?=
@@ -15,6 +16,8 @@ CELLS := swtg outinv ota1 ota2 bias comp clkgen daclogic
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := ota_dc stab settle startup mod_dc
+RUNS ?= build/signoff/notad2
+DATASHEET_FLAGS ?=
 BLOCK_BENCHES := clkgen comp daclogic outinv
 
 # CORNER and TEMP pick a locked corner (signoff/notad2.limits.toml) or a corner of sim/crossings.toml.
@@ -102,8 +105,12 @@ budget:
 decim:
 	signoff sim $(CONFIG) decim_tb decim_reset decim_flow
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# The datasheet and its plots from the last `signoff run` (or `signoff sim` folders in RUNS).
+datasheet:
+	$(PY) tools/datasheet.py $(foreach run,$(RUNS),--run $(run)) $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

@@ -54,5 +54,22 @@ if (g2min > 0) & (cm2err < 0.01)
   let gain2_min_db = 20*log10(g2min)
   echo "gain2_min_db = $&gain2_min_db"
 end
+
+* CURVE FOR THE DATASHEET
+* Gain in dB against differential output over the judged points, into the run folder.
+let vod1_win = v(vod1)[2,n-3]
+let gain1_win = 20*log10(abs(g1w))
+let vod2_win = v(vod2)[2,n-3]
+let gain2_win = 20*log10(abs(g2w))
+set run = $curplot
+setplot new
+let vod1 = {$run}.vod1_win
+let gain1_db = {$run}.gain1_win
+let vod2 = {$run}.vod2_win
+let gain2_db = {$run}.gain2_win
+setscale vod1
+set wr_singlescale
+set wr_vecnames
+wrdata ota_dc_gain.dat gain1_db vod2 gain2_db
 .endc
 .end

@@ -99,5 +99,29 @@ if (t2 > t0) & (t2 < 2.103125e-06) & (step > 0.1) & (step < 0.25) & (abs(cmerr) 
   echo "err_pct = $&err_pct"
 end
 echo "info: p2 rise $&t2 s; v1 before $&before, at 85 ns $&at85, final $&final; output CM - vcmo $&cmerr"
+
+* CURVE FOR THE DATASHEET
+* v1 and p2 from 20 ns before to 110 ns after the p2 rise of cycle 10, time in ns from that rise,
+* with the final value as a fourth column. Written into the run folder; it prints nothing.
+if (t2 > t0) & (t2 < 2.103125e-06)
+  let w = time lt (t2 - 20e-9)
+  let k1 = floor(mean(w)*length(w) + 0.5)
+  let w = time lt (t2 + 110e-9)
+  let k2 = floor(mean(w)*length(w) + 0.5)
+  let t_win = (time[k1,k2] - t2)*1e9
+  let v1_win = v1[k1,k2]
+  let p2_win = v(p2)[k1,k2]
+  let final_win = 0*v1_win + final
+  set run = $curplot
+  setplot new
+  let t_ns = {$run}.t_win
+  let v1 = {$run}.v1_win
+  let p2 = {$run}.p2_win
+  let v1_final = {$run}.final_win
+  setscale t_ns
+  set wr_singlescale
+  set wr_vecnames
+  wrdata settle_step.dat v1 p2 v1_final
+end
 .endc
 .end

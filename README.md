@@ -23,6 +23,9 @@ of a sinc3 decimator by 32.
 
 ## Results
 
+The datasheet, with pins, operating conditions, these rows and the main curves, is
+[doc/datasheet.md](doc/datasheet.md).
+
 Every row of the locked limits (signoff/notad2.limits.toml), with the figure that `signoff run`
 measured at each corner in the CI run named below. "extracted integ1" marks a bench whose circuit
 holds the drawn first integrator, simulated from its extraction (capacitance only), with the other
@@ -87,7 +90,7 @@ spread from -2.13 to 4.08 mV, with a mean of 0.31 mV and 3 sigma of 6.29 mV. Its
 3 sigma (6.6 mV) is above the 5 mV line of the architecture's error budget. The locked row only
 reports it.
 
-Not met or not built: the model rows, the decimator rows, the datasheet and the two
+Not met or not built: the model rows, the decimator rows and the two
 planted faults that come with the model and the logic (signoff/pending). The stab bench departs
 from design-review R4 in two stated ways (signoff/pending, stab-r4-holds). CI on a 2-core
 machine would take about 3 hours (signoff/pending, ci-time-2core). The power is met at
@@ -99,8 +102,9 @@ architecture's power table (doc/notes/timing.md), which the 0.34 mW margin pays 
 The project needs these tools on the machine (the `chip` machine has them): the sign-off command
 `signoff`, ngspice 45, xschem, Magic, netgen, KLayout with its Python module, Icarus Verilog,
 OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow, with yosys, openroad and sta),
-GNU make, Python 3 with numpy, scipy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk).
+GNU make, Python 3 with numpy, scipy, pytest and matplotlib, and the IHP SG13G2 kit under
+`$PDK_ROOT` (default /opt/pdk). matplotlib is not on a fresh machine: install it with
+`python3 -m pip install matplotlib`, as `.ci/run` does.
 `signoff` is the project's sign-off: it runs the benches at the locked corners, checks the drawn
 integ1 (DRC, LVS, extraction) and holds every figure to the specification. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
@@ -121,7 +125,13 @@ build/crossings/table.md). `make sim` also takes TEMP and VDD off the locked cor
 (CORNER=ff TEMP=85 VDD=3.0). `make budget` prints the error budget at the design point (budget/budget.py), and
 the bench `budget` holds it against ngspice (doc/design-notes.md, Error budget). `make decim` runs the
 decimator's Icarus bench, its reset test and its stock OpenROAD flow through `signoff sim`.
-`make model` and `make datasheet` are not built yet and exit non-zero saying so.
+`make datasheet` writes the datasheet, [doc/datasheet.md](doc/datasheet.md), and its plots
+from the last `signoff run` (build/signoff/notad2) with tools/datasheet.py, and fails when the
+run folder or a record that it needs is missing. `RUNS="folder ..."` reads `signoff sim`
+folders instead, and `DATASHEET_FLAGS=--no-model` leaves out the model's two plots and says
+so in the datasheet. The committed datasheet was made that way from the `signoff sim` runs of
+ota_ab, ota_dc and settle at tt, because no whole run and no model records were at hand.
+`make model` is not built yet and exits non-zero saying so.
 
 ## Files
 
@@ -131,8 +141,10 @@ decimator's Icarus bench, its reset test and its stock OpenROAD flow through `si
   integ2 and notad2 carry estimated wire loads, integ1 none (its extraction carries them).
 - `layout/integ1.tcl` the Magic script that draws integ1; `tools/fix_rhigh.py` adds the layers
   that Magic leaves off rhigh; `tools/layout_png.py` writes doc/integ1-layout.png.
-- `benches/` plain ngspice decks: ota_dc, stab, settle, offset, startup, mod_dc (with their
-  post-scripts), and `benches/blocks/` for the leaf cells' own benches.
+- `tools/datasheet.py` writes doc/datasheet.md and its plots (`make datasheet`);
+  `tools/results_table.py` writes the results table above, and the datasheet uses its readers.
+- `benches/` plain ngspice decks: ota_dc, ota_ab, stab, settle, offset, startup, mod_dc (with
+  their post-scripts), and `benches/blocks/` for the leaf cells' own benches.
 - `signoff/` the configurations (notad2.toml of kind models, integ1.toml of kind analog for the
   drawn integ1), the locked limits (an unchanged copy), and the pending list. `sim/crossings.toml`
   holds the crossing corners, outside CI.
@@ -142,5 +154,6 @@ decimator's Icarus bench, its reset test and its stock OpenROAD flow through `si
   routed design at each corner.
 - `tests/` pytest on the project's scripts; `tests/faults/` the planted faults; `tests/cases/`
   test inputs.
+- `doc/datasheet.md` the datasheet, generated with its `doc/datasheet-*.png` plots by `make datasheet`.
 - `doc/design_review.rst` the review table; `doc/design-notes.md` design failures, their causes
   and fixes; `doc/notes/` block and simulation notes.

@@ -487,3 +487,47 @@ Failures met while building the budget:
 
 Not done: the budget's noise lines for ota1 (thermal, Rb refresh, flicker) are the error
 budget's allocations, not figures computed here or from .noise, and the bench runs at tt only.
+
+## Datasheet and the ota_ab bench
+
+tools/datasheet.py writes doc/datasheet.md and its plots from signoff run folders. The settle and
+ota_dc decks now write their curves (settle_step.dat, ota_dc_gain.dat) into their run folders
+with `wrdata`, and their printed figures did not move (`signoff sim`, tt: settle.err_pct
+0.005949 on the extracted integ1, ota_dc gain1_min_db 78.37 and gain2_min_db 76.73, as in the
+README's results).
+
+The new ota_ab bench holds two ota1 schematics, each with its own bias cell, outputs held at vcmo
+by 0 V sources. After 200 ns of p1 the refresh switches open and the differential input ramps
+from -0.8 V to +0.8 V. In the second OTA the four coupling caps are set to 1 aF with `alter`, so
+its output-source gates hold their p1 bias. Keeping its refresh switches closed instead was not
+used, because Rb with Cb (about 40 ns) would still pass part of the ramp. `signoff sim`,
+schematic, differential output current at +-0.5 V (the smaller sign):
+
+| corner | class AB (uA) | coupling caps removed (uA) | ab_ratio |
+|---|---|---|---|
+| tt | 41.71 | 22.07 | 1.89 |
+| ss_cold | 45.56 | 21.61 | 2.11 |
+| ss_hot | 38.75 | 21.72 | 1.78 |
+| ff_cold | 45.72 | 22.52 | 2.03 |
+
+The class A current is half the tail current, as expected once the input pair is fully steered.
+The project row ota1_class_ab asks for at least 1.5.
+
+What failed on the way:
+
+1. **wrdata refused the step window** ('Option singlescale not possible', 'vectors have
+   different lengths'). Cause: a vector cut from a transient with `v[k1,k2]` keeps the plot's
+   full-length time scale. Fix: the decks copy the window into a new plot (`setplot new`) and
+   make the cut time or output vector its scale with `setscale`. The vectors of the old plot are
+   read as `{$run}.name`, because `$run.name` is taken as a variable called run.name.
+2. **A measure at zero input failed** ('out of interval') with `when v(vid)=0 rise=1`, because
+   the input starts at exactly 0 V. Fix: `cross=last`, which takes the rising ramp.
+3. **ngspice's `cutout`** did not take a time window in a scratch deck, so the new-plot copy of
+   item 1 is used instead.
+4. **matplotlib was not installed** on this machine. Fix: `.ci/run` installs it with pip, and the
+   README's set-up says so.
+
+What was not run: no whole `signoff run`, and the model bench had not written spectrum.csv or
+levels.csv yet. The datasheet's model plots were therefore tried only on the records in
+tests/cases/datasheet_model, and the committed datasheet was made with --no-model from the
+`signoff sim` folders of ota_ab, ota_dc and settle at tt.
