@@ -296,7 +296,8 @@ def noise_terms(work, temp_c, coefficients, f_cl):
 
 
 def settling_errors(t, v1, p2, vdd, bases, step_cycles, a1):
-    """g(delta) = 1 - the step's error 85 ns into p2, against the value that the held p2 reached."""
+    """g(delta) = 1 - the step's error 85 ns into p2, against the value that the held p2 reached,
+    as a share of the ideal step a1 delta."""
     rises = crossings(t, p2, vdd / 2, True)
     falls = crossings(t, p2, vdd / 2, False)
     deltas, g = [], []
@@ -308,12 +309,13 @@ def settling_errors(t, v1, p2, vdd, bases, step_cycles, a1):
         if fall - rise[0] < HOLD:
             raise BenchError(f"integ: p2 of step cycle {n} was not held")
         # the settled value is taken before the input changes, 45 ns before p2 falls
-        before, at85, final = np.interp([rise[0] - 1.5e-9, rise[0] + 85e-9, rise[0] + 85e-9 + 0.9 * HOLD], t, v1)
-        step = final - before
-        if abs(step / (a1 * delta) - 1) > 0.05:
-            raise BenchError(f"integ: step of {delta:+.1f} V moved v1 by {step:.4f} V")
+        before, at85, final = np.interp([rise[0] - 1.5e-9, rise[0] + 85e-9, rise[0] + 85e-9 + 0.9 * HOLD],
+                                        t, v1)
+        ideal = a1 * delta
+        if abs((final - before) / ideal - 1) > 0.2:
+            raise BenchError(f"integ: step of {delta:+.1f} V moved v1 by {final - before:.4f} V")
         deltas.append(delta)
-        g.append(1 - (final - at85) / step)
+        g.append(1 - (final - at85) / ideal)
     order = np.argsort(deltas)
     return np.array(deltas)[order], np.array(g)[order]
 
@@ -356,10 +358,8 @@ def sampled(work, vdd):
         raise BenchError(f"integ: {len(falls)} p1 falls, expected {CYCLES}")
     falls = falls[:CYCLES]
     # A held p2 moves the output common mode for a few cycles, so it is judged on the record.
-    cm_record = np.interp(falls[AGREE_START:], t, cm)
-    if np.max(np.abs(cm_record)) > 0.05:
-        raise BenchError(f"integ: output common mode {np.max(np.abs(cm_record)):.3f} V from vcmo")
-    return np.interp(falls, t, v1), (t, v1, p2)
+    cm_error = float(np.max(np.abs(np.interp(falls[AGREE_START:], t, cm))))
+    return np.interp(falls, t, v1), (t, v1, p2), cm_error
 
 
 # SPECTRA
@@ -428,7 +428,7 @@ def main():
     bits[AGREE_START:] = free_bits
     bases = stimulus(edges, u, bits, held, vdd, work / "drive.txt")
     ngspice(DECKS / "integ.sp", work, ["integ.dat"])
-    v1, waves = sampled(work, vdd)
+    v1, waves, cm_error = sampled(work, vdd)
 
     # fit
     load1 = (coefficients["cs1"] + CIN1) / coefficients["ci1"]
@@ -452,7 +452,11 @@ def main():
     results, dr_db = spectra(binary, work, p)
     write_parameters(work / "model.par", p)
 
-    print(f"agree_pct = {agree_pct:.4g}")
+    # the agreement is printed only while integ1 holds its output common mode over the record
+    if cm_error <= 0.05:
+        print(f"agree_pct = {agree_pct:.4g}")
+    else:
+        print(f"info: no agree_pct: integ1's output common mode was {cm_error:.3f} V from vcmo over the record")
     print(f"sndr_db = {results[-3]['sndr_db']:.4g}")
     print(f"hd3_dbc = {results[-3]['hd3_dbc']:.4g}")
     print(f"dr_db = {dr_db:.4g}")

@@ -9,5 +9,13 @@ root="$(cd "$(dirname "$0")/../.." && pwd)"
 out="${SIGNOFF_DIR:-$root/build/decim}"
 mkdir -p "$out"
 
+# the self-checking bench also takes a bitstream from the project's model
+extra=()
+if [ "$bench" = decim_tb ]; then
+  command -v verilator >/dev/null || { echo "missing tool: verilator"; exit 1; }
+  python3 "$root/model/bitstream.py" "$out/model_bits.txt"
+  extra=("+bits=$out/model_bits.txt")
+fi
+
 iverilog -g2012 -Wall -Wno-timescale -o "$out/$bench.vvp" "$root/decim/decim.sv" "$root/decim/tb/$bench.sv"
-vvp -n "$out/$bench.vvp" "$@"
+vvp -n "$out/$bench.vvp" "${extra[@]}" "$@"
