@@ -26,7 +26,9 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - Rb in series with a switch closed only in p1 (rf = p1, rfb = p1b), so the gates float on
        Cb through p2.
      - settle row, every corner, with the 2 us hold for the final value: 0.0060, 0.0036, 0.0147
-       and 0.0022 % at tt, ss_cold, ss_hot, ff_cold (extracted).
+       and 0.0022 % at tt, ss_cold, ss_hot, ff_cold (extracted). The model's leak parameter,
+       fitted on integ1's steps (model bench, extracted): 2.0e-4 to 6.0e-4 a cycle beyond the
+       finite gain over the four corners, within the 2e-3 of the plan.
    * - R2
      - Crossover counted without the coupled sources' gm: 45 deg where 60 deg is asked.
      - high
@@ -63,7 +65,9 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - medium
      - CD2/CI2 = 100 fF / 600 fF = 1/6 in netlist/integ2.spice; the model will read every ratio
        from the netlists.
-     - The model's test of the ratios comes with the model (signoff/pending: model).
+     - tests/test_model.py reads CS1/CI1, CS2/CI2 and CD2/CI2 from the netlists (1/6, 1/2,
+       1/6) and holds the model's coefficients to them. The planted fault model_cd2_tenfold
+       (CD2 drawn ten times too large) must fail the sndr row through the model.
    * - R8
      - The CI budget was not derived from a measured simulator rate.
      - medium
@@ -73,8 +77,10 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - The Rb noise line was understated (7.7 uV, not 5 uV).
      - medium
      - Re-derived for the switched refresh as sampled kT/(Cb + Cgs): 7 uV.
-     - The model's noise breakdown from .noise and kT/C comes with the model (signoff/pending:
-       model).
+     - The model bench's breakdown from .noise and kT/C at tt (extracted integ1, estimate):
+       refresh 12.3 uV in band (the four rhigh Rb and their switches, which ngspice's .noise
+       lists), against 7 uV; kT/C 11.4 uV, ota1 white 14.9 uV, ota1 flicker 22.7 uV
+       (doc/design-notes.md, The model).
    * - R10
      - The leaf schematics, integ1, integ2, stab and settle were written by generators, so an
        edit in xschem or in the netlist would be overwritten.
@@ -171,4 +177,6 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - The model's characterisation will run integ1 steps at several delta from 0.3 to 2.0 V at
        each corner and interpolate. At tt a 1.7 V step on the schematic settled to about
        0.0007 % at 85 ns.
-     - Comes with the model (signoff/pending: model-step-sweep).
+     - The model bench steps the extracted integ1 at +-0.3, +-0.6, +-1.0, +-1.5 and +-2.0 V at
+       each corner, p2 held for the settled value, and interpolates g(delta): at least 0.99969
+       (ss_hot). HD3 -101.7 to -104.7 dBc over the four corners.

@@ -131,7 +131,11 @@ run folder or a record that it needs is missing. `RUNS="folder ..."` reads `sign
 folders instead, and `DATASHEET_FLAGS=--no-model` leaves out the model's two plots and says
 so in the datasheet. The committed datasheet was made that way from the `signoff sim` runs of
 ota_ab, ota_dc and settle at tt, because no whole run and no model records were at hand.
-`make model` is not built yet and exits non-zero saying so.
+`make model` runs the model bench at one corner (CORNER, TEMP and VDD as for `make sim`): it
+characterises clkgen, comp, ota1, ota2 and the extracted integ1 at that corner, compares the
+model with integ1 over 200 cycles, takes the spectra on Verilator, prints the model's figures
+and copies its records (parameters, spectrum, level sweep, agreement) to build/model
+(doc/design-notes.md, The model). Its noise is an estimate from .noise and kT/C.
 
 ## Files
 
@@ -148,6 +152,10 @@ ota_ab, ota_dc and settle at tt, because no whole run and no model records were 
 - `signoff/` the configurations (notad2.toml of kind models, integ1.toml of kind analog for the
   drawn integ1), the locked limits (an unchanged copy), and the pending list. `sim/crossings.toml`
   holds the crossing corners, outside CI.
+- `model/` the real-number SystemVerilog model (modulator.sv, model_tb.sv), its bench
+  (characterise.py, with the decks in model/decks/), the spectra (spectrum.py), the capacitor
+  ratios read from the netlists (netcaps.py) and the model bitstream for the decimator's bench
+  (bitstream.py).
 - `budget/` the error budget (budget.py), its command bench (bench.py) and the bench's decks.
 - `decim/decim.sv` the sinc3 decimator, `decim/tb/` its Icarus bench and reset test; `flow/` its
   stock OpenROAD flow (config.mk, constraint.sdc, run.sh) and the OpenSTA script that times the

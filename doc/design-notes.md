@@ -296,6 +296,104 @@ not run, and the routed netlist was not simulated.
    falling edge and then waited for the next falling edge, so it missed the first rising edge
    after reset. Fix: the release is scheduled inside the cycle sequence, and no edge is skipped.
 
+## The model
+
+The model (model/modulator.sv, run by model/model_tb.sv on Verilator) takes one sample a cycle.
+Per cycle, with delta = u + e + vos - y Vref:
+
+- v1 gains a1 g(delta) delta and loses load1 v1 / A1(v1) and leak1 v1;
+- v2 gains a2 v1 - b2 y Vref and loses load2 v2 / A2(v2);
+- y is the sign of v2 plus the comparator's offset.
+
+a1, a2 and b2 are CS1/CI1, CS2/CI2 and CD2/CI2 read from netlist/integ1.spice and integ2.spice
+(model/netcaps.py, tested in tests/test_model.py, design review R7). load1 and load2 are the
+summing-node capacitance over CI in p2, with the OTA input capacitance taken at the settling
+budget's 0.7 pF bound (half of it for ota2). A(v) is the ratio of output to input along the DC
+sweep. g(delta) and leak1 come from integ1's steps. e is seeded Gaussian noise whose variance is
+an estimate from .noise and kT/C (below).
+
+The bench (model/characterise.py, the command bench `model`) runs these decks at signoff's
+corner, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+
+| deck | circuit | gives |
+|---|---|---|
+| model/decks/clkgen.sp | clkgen, 0.5 pF a phase | the eight phases' edges (10 and 90 % points) |
+| model/decks/comp.sp | comp, a slow differential ramp | the comparator's offset |
+| model/decks/ota.sp | ota1 and ota2 in a unity-gain DC servo | A1(v), A2(v), ota1's open-loop AC and .noise |
+| model/decks/integ.sp | extracted integ1 loaded by integ2 (schematic), 231 cycles | steps and the agreement record |
+
+integ.sp takes every source from one filesource table (model/characterise.py writes the data):
+the input pair through 100 ohm, the four DAC controls through 200 ohm and the eight phases
+through 50 ohm, at the edges that clkgen gave at this corner. After 10 cycles to settle it takes
+ten steps (delta of +-0.3, +-0.6, +-1.0, +-1.5 and +-2.0 V), each with p2 held 1 us longer for
+the settled value and followed by a zero step, then 200 cycles of a -3 dBFS sine (one period)
+with the bits of an ideal-model run on the same input. g(delta) is one less the error 85 ns into
+p2 against the settled value, as a share of a1 delta (design review, case 1). vos and the leak
+come from a least-squares fit over the step cycles. The agreement compares the model, started
+from integ1's sampled v1, with integ1's v1 at every p1 fall, with the same input and bits and no
+noise (the transistors make none in a transient).
+
+Noise is an estimate, and every model figure says so. Per sample, input-referred:
+
+- kT/C: 4kT/CS1;
+- ota1 white: the .noise density at 10 MHz, less the refresh path, times pi/2 times the
+  closed-loop band (beta times ota1's unity-gain frequency with its 0.85 pF load);
+- ota1 flicker: the excess over white from 100 Hz to 20 kHz, spread as white noise of the same
+  in-band power;
+- refresh (R9): the four rhigh Rb and their switches, integrated over 1 Hz to 1 GHz, which is
+  the sampled k_s^2 kT/(Cb + Cgs) that each gate holds through p2.
+
+The OTA terms are referred to the input by ((CS1 + Cin)/CS1)^2. The rhigh instances appear in
+ngspice's .noise output with their thermal and 1/f noise (onoise_n.x1.xrbna.nr1 and the three
+others), so no 4kTR is added by hand. The bench fails if they make none.
+
+Figures of the model bench (signoff sim, schematic ota1, ota2, clkgen and comp, extracted integ1;
+tt from a run of the bench's script on one run folder, the other corners from `signoff sim ...
+model --corner ss_cold,ss_hot,ff_cold`, their post-processing rerun on the same simulations after
+the settling error was redefined against the ideal step):
+
+| figure | tt | ss_cold | ss_hot | ff_cold | row |
+|---|---|---|---|---|---|
+| agree_pct | 1.547 | 1.045 | 1.377 | 1.791 | max 3 % |
+| sndr_db | 81.35 | 81.5 | 80.83 | 81.87 | min 78 dB |
+| hd3_dbc | -101.7 | -104.7 | -103.4 | -103.0 | max -85 dBc |
+| dr_db | 84.85 | 86.3 | 84.47 | 86.5 | min 90 dB (stretch) |
+| g(delta), least over +-0.3 to +-2 V | 0.99975 | 0.99982 | 0.99969 | 0.99979 | |
+| leak1 a cycle | 4.2e-4 | 2.0e-4 | 6.0e-4 | 2.7e-4 | R1: 2e-3 or less |
+| vos | -0.27 mV | -0.31 mV | -0.27 mV | -0.23 mV | |
+
+In-band noise at tt (input-referred, estimate): kT/C 11.39 uV, ota1 white 14.94 uV, ota1 flicker
+22.68 uV, refresh 12.29 uV. ota1's flicker noise is nearly four times its 6 uV line in the
+budget, and the refresh noise is 12.3 uV against 7 uV. With the loop's quantization noise the
+model reaches 80.8 to 81.9 dB of SNDR against the architecture's 84 dB, and DR 84.5 to 86.5 dB
+against the 90 dB stretch. Larger output current sources (the NMOS sources are 20 um^2 a side)
+would lower the flicker term. That change is not made here, so the stretch row stays unmet.
+
+### Failures
+
+1. g(delta) measured against a1 delta over one cycle. The first cut took g from the sampled v1
+   one cycle after each step. That change also holds integ1's input and reference transfers,
+   which differ (the input path transfers 0.24 % more than the reference path at tt, fitted over
+   the step cycles), and a one-cycle memory of about 200 uV. g then varied by 0.1 % between steps
+   and the model gave 72.9 dB of SNDR and -76.5 dBc of HD3 at tt. With a flat g the same model
+   gave 81.2 dB and -98 dBc. The steps now hold p2 for 1 us, and g is the settling error against
+   the settled value, so the static transfers no longer enter g.
+2. The input changed in the middle of the held p2 and moved v1 by 0.23 mV for a 1 V change of u,
+   because the input couples to the summing node while its switch is open. The change now comes
+   45 ns before p2 ends, after the settled value is taken.
+3. Fitted transfers made the agreement worse. Adding the input and reference transfers fitted on
+   the step cycles to the model took the agreement at tt from 0.88 to 5.3 % (the model's equations
+   recomputed in Python on one tt record), because the same fit
+   on the agreement record gives other values (the reference transfer 0.9988 against 1.0007 a1).
+   They are printed but left out of the model. The offset and the leak are kept.
+4. The first step check compared the step in p2 with the value 1.5 ns before p2 rises. At
+   ff_cold v1 moves by about 3 mV across the phase change, so a 0.3 V step looked 6 % off and the
+   bench stopped. The error is now a share of a1 delta, and the check only asks that a step
+   happened (within 20 %).
+5. A held p2 moves integ1's output common mode by up to 67 mV for a few cycles, so the bench
+   judges the common mode over the agreement record only, and prints no agree_pct when it is more
+   than 50 mV from vcmo there.
+
 ## Run time (design-review R8, R12, R17)
 
 Each ngspice run takes one core (`num_threads=1`), and signoff runs up to eight side by side on
