@@ -182,10 +182,19 @@ def test_startup_post_fails_on_a_missing_setting(tmp_path, name):
     assert res.returncode != 0 and "settled_us" not in res.stdout and name in res.stderr
 
 
-def crossings_case(folder, printed, values):
+crossings_table = load(ROOT / "tools" / "crossings_table.py")
+
+
+def crossings_case(folder, printed, values, missed=(), table=True):
     (folder / "runs" / "spec").mkdir(parents=True)
     (folder / "sim.txt").write_text(printed)
     (folder / "runs" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    if table:
+        rows = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+        for row in crossings_table.specs("sim/crossings.toml"):
+            status = "missed" if row["name"] in missed else "met on the schematic"
+            rows.append(f"| {row.get('about', '')} | at least 0 | 1 | | tt | 1 | 1 | {status} |")
+        (folder / "runs" / "spec" / "table.md").write_text("\n".join(rows) + "\n")
     return subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_table.py"), "sim/crossings.toml",
                            str(folder), "ss_cold,ff_wcs_cold", "ota_dc,stab,blk_comp"],
                           capture_output=True, text=True, cwd=ROOT)
@@ -195,7 +204,13 @@ def table_row(text, name):
     return [c.strip() for c in next(l for l in text.splitlines() if l.startswith(f"| {name} |")).split("|")[4:-1]]
 
 
-def test_crossings_table_marks_met_and_missed(tmp_path):
+def test_crossings_table_fails_without_signoffs_table(tmp_path):
+    res = crossings_case(tmp_path, "ota_dc ss_cold: gain1_min_db=77.4, gain2_min_db=75.4\n",
+                         "ota1_gain,ss_cold,77.4,dB,schematic\n", table=False)
+    assert res.returncode != 0 and "table.md" in res.stderr
+
+
+def test_crossings_table_gives_signoffs_verdict(tmp_path):
     res = crossings_case(tmp_path,
                          "ota_dc ss_cold: gain1_min_db=77.4, gain2_min_db=75.4\n"
                          "ota_dc ff_wcs_cold: gain1_min_db=78.4, gain2_min_db=59.9\n"
@@ -209,11 +224,12 @@ def test_crossings_table_marks_met_and_missed(tmp_path):
                          "cmfb1_pm,ss_cold,85.8,deg,schematic\ncmfb1_pm,ff_wcs_cold,84.2,deg,schematic\n"
                          "cmfb2_pm,ss_cold,78.4,deg,schematic\ncmfb2_pm,ff_wcs_cold,78.1,deg,schematic\n"
                          "comp_decision,ss_cold,0.87,ns,schematic\ncomp_decision,ff_wcs_cold,0.56,ns,schematic\n"
-                         "comp_correct,ss_cold,1,,schematic\ncomp_correct,ff_wcs_cold,1,,schematic\n")
+                         "comp_correct,ss_cold,1,,schematic\ncomp_correct,ff_wcs_cold,1,,schematic\n",
+                         missed=("ota2_gain",))
     assert res.returncode == 1
-    assert table_row(res.stdout, "ota1_gain") == ["77.4", "78.4"]
-    assert table_row(res.stdout, "ota2_gain") == ["75.4", "MISSED 59.9"]
-    assert table_row(res.stdout, "comp_decision") == ["0.87", "0.56"]
+    assert table_row(res.stdout, "ota1_gain") == ["77.4", "78.4", "met on the schematic"]
+    assert table_row(res.stdout, "ota2_gain") == ["75.4", "59.9", "missed"]
+    assert table_row(res.stdout, "comp_decision") == ["0.87", "0.56", "met on the schematic"]
 
 
 def test_crossings_table_records_failed_runs(tmp_path):
@@ -224,7 +240,7 @@ def test_crossings_table_records_failed_runs(tmp_path):
                          "ota1_gain,ss_cold,77.4,dB,schematic\nota2_gain,ss_cold,75.4,dB,schematic\n"
                          "comp_decision,ss_cold,0.87,ns,schematic\n")
     assert res.returncode == 1
-    assert table_row(res.stdout, "ota1_gain") == ["77.4", "FAILED: no run reported"]
+    assert table_row(res.stdout, "ota1_gain")[:2] == ["77.4", "FAILED: no run reported"]
     assert table_row(res.stdout, "ota1_pm")[0].startswith("FAILED: ngspice: Error: unknown subckt")
     assert table_row(res.stdout, "comp_correct")[0] == "FAILED: not printed"
 

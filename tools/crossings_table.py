@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Table of a `signoff sim` run over the crossing corners, each figure against its row.
+"""Table of a `signoff sim` run over the crossing corners: each row's figure at each corner, and
+signoff's verdict on the row over all of them (its spec/table.md).
 
 usage: crossings_table.py CONFIG OUT CORNER,... BENCH,...
 OUT holds sim.txt (what signoff sim printed) and runs/ (its --out folder).
-Exits 1 when a row is missed, a figure was not printed or a run failed."""
+Exits 1 when signoff did not find a row met, a figure was not printed or a run failed."""
 import csv
 import pathlib
 import re
@@ -42,9 +43,20 @@ def limit(row):
     return f"{lim} {row.get('unit', '')}".strip()
 
 
-def margin(row, x):
-    m = min(x - row.get("min", -float("inf")), row.get("max", float("inf")) - x)
-    return m if m == m else -float("inf")
+def verdicts(path):
+    """{about: status} from signoff's table.md, whose rows are named by their about text."""
+    if not path.exists():
+        raise SystemExit(f"no {path}: signoff sim left no table")
+    out = {}
+    lines = path.read_text().splitlines()
+    header = [c.strip() for c in lines[0].strip("|").split("|")]
+    if header[0] != "Row" or header[-1] != "Status":
+        raise SystemExit(f"{path}: unexpected header {header}")
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) == len(header):
+            out[cells[0]] = cells[-1]
+    return out
 
 
 def main(config, out, corners, benches):
@@ -58,9 +70,10 @@ def main(config, out, corners, benches):
         with open(table) as f:
             for r in csv.DictReader(f):
                 values.setdefault((r["row"], r["where"]), []).append(float(r["value"]))
+    status = verdicts(out / "runs" / "spec" / "table.md")
     bad = 0
-    text = ["| row | figure | limit | " + " | ".join(wheres) + " |",
-            "|---|---|---|" + "---|" * len(wheres)]
+    text = ["| row | figure | limit | " + " | ".join(wheres) + " | sign-off |",
+            "|---|---|---|" + "---|" * (len(wheres) + 1)]
     for row in rows:
         bench = row["figure"].split(".", 1)[0]
         if bench not in ran:
@@ -69,17 +82,18 @@ def main(config, out, corners, benches):
         for w in wheres:
             vals = values.get((row["name"], w))
             if vals:
-                worst = min(vals, key=lambda x: margin(row, x))
-                ok = margin(row, worst) >= 0
-                cells.append(f"{worst:.5g}" if ok else f"MISSED {worst:.5g}")
+                cells.append(" / ".join(f"{v:.5g}" for v in vals))
             elif (bench, w) not in lines:
                 cells.append("FAILED: no run reported")
+                bad += 1
             else:
                 why = failed(lines[bench, w])
                 cells.append("FAILED: " + (why[:70].replace("|", "/") if why else "not printed"))
-                ok = False
-            bad += not (vals and ok)
-        text.append(f"| {row['name']} | {row['figure']} | {limit(row)} | " + " | ".join(cells) + " |")
+                bad += 1
+        verdict = status.get(row.get("about", ""), "not in signoff's table")
+        bad += not verdict.startswith("met")
+        text.append(f"| {row['name']} | {row['figure']} | {limit(row)} | " + " | ".join(cells)
+                    + f" | {verdict} |")
     print("\n".join(text))
     return 1 if bad else 0
 

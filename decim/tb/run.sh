@@ -9,9 +9,9 @@ root="$(cd "$(dirname "$0")/../.." && pwd)"
 out="${SIGNOFF_DIR:-$root/build/decim}"
 mkdir -p "$out"
 
-# the self-checking bench also takes a bitstream from the project's model
+# the self-checking bench takes a bitstream from the project's model unless one is given
 extra=()
-if [ "$bench" = decim_tb ]; then
+if [ "$bench" = decim_tb ] && [[ " $* " != *" +bits="* ]]; then
   command -v verilator >/dev/null || { echo "missing tool: verilator"; exit 1; }
   python3 "$root/model/bitstream.py" "$out/model_bits.txt"
   extra=("+bits=$out/model_bits.txt")
