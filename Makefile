@@ -64,8 +64,8 @@ sim: cells layout
 	  rc=0; for p in $${pids[@]}; do wait $$p || rc=1; done; \
 	  for b in $(BENCHES); do echo "== $$b"; cat $(SIM_DIR)/$$b.txt; done; exit $$rc
 
-# Each block's shortest bench at every crossing, three runs at a time; the table marks each
-# figure against its row, and a run that failed or a figure not printed as such.
+# Each block's shortest bench at every crossing, three runs at a time; the table gives each
+# figure, signoff's verdict on its row, and a run that failed or a figure not printed as such.
 crossings: cells layout
 	@mkdir -p build/crossings
 	@signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) \
