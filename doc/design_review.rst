@@ -145,7 +145,9 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - The agreement run is a block bench of integ1 loaded by integ2 with bench phases and
        bits. A 200-cycle run of that circuit on the extracted cell at tt took 6.5 core-minutes
        on gear; the model bench and its fault rerun are projected at about 80 core-minutes.
-     - doc/design-notes.md, Run time.
+     - doc/design-notes.md, Run time: in the CI run of commit 8d85e3f the model bench took 11.5
+       to 12.7 min a corner (48.4 core-minutes) and its fault rerun about as much again; the
+       whole CI about 450 core-minutes against 455 projected, 5002 s on 8 cores.
    * - R18
      - In kind analog a bench holding a listed cell with no layout fails as 'no layout yet'.
      - high

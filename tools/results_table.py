@@ -129,13 +129,22 @@ def figure_source(spec, label, drawn):
         label = "extracted integ1"
     if spec["name"].startswith(MODEL_ROWS):
         label = "model"
+    bench = spec["figure"].split(".")[0]
+    if bench in ("decim_tb", "decim_reset"):
+        label = "RTL"
+    elif bench == "decim_flow":
+        label = "routed decimator"
     return label
 
 
 def row_state(spec, row_values, pending, item):
     key = f"notad2:spec:{spec['name']}"
     if spec.get("stretch"):
-        return "reported" if row_values else "not measured (stretch)"
+        if not row_values:
+            return "not measured (stretch)"
+        if "min" in spec or "max" in spec:
+            return "met (stretch)" if item.get("status") == "pass" else "unmet (stretch)"
+        return "reported"
     if key in pending:
         return "pending: " + pending[key]
     if item.get("status") == "pass":

@@ -32,9 +32,9 @@ holds the drawn first integrator, simulated from its extraction (capacitance onl
 blocks on the schematic with estimated wire loads; "schematic" marks a bench with no drawn block
 in it. signoff's own report of notad2.toml labels every figure "schematic", because that
 configuration is of kind models; its run folders hold the extracted integ1 (signoff/pending,
-tool-extracted-label). Model and logic rows are pending because those parts are not built yet. "met" and "unmet"
-are the sign-off's verdicts on the row, and "pending" rows stand in signoff/pending with their
-reason.
+tool-extracted-label). "model" marks the model's rows, "RTL" the decimator's bench and reset
+test, and "routed decimator" its flow. "met" and "unmet" are the sign-off's verdicts on the row,
+"reported" rows have no limit, and a stretch row is printed and gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|---|
@@ -51,38 +51,51 @@ reason.
 | cmfb1_pm | stab.pmcm1_deg | min 45 deg | 86.97 | 87.1 | 89.12 | 85.42 | extracted integ1 | met |
 | cmfb2_pm | stab.pmcm2_deg | min 45 deg | 79.82 | 78.44 | 80.01 | 79.35 | extracted integ1 | met |
 | startup | startup.settled_us | max 12.5 us | 10.85 | 10.85 | 10.85 | 10.65 | extracted integ1 | met |
-| agreement | model.agree_pct | max 3 % |  |  |  |  | model | pending: model row: the model is not built yet |
-| sndr | model.sndr_db | min 78 dB |  |  |  |  | model | pending: model row: the model is not built yet |
-| hd3 | model.hd3_dbc | max -85 dBc |  |  |  |  | model | pending: model row: the model is not built yet |
-| dr | model.dr_db | min 90 dB |  |  |  |  | model | not measured (stretch) |
-| decim_bench | decim_tb.failures | max 0 |  |  |  |  |  | pending: logic row: the decimator and its bench are not built yet |
-| decim_checked | decim_tb.words | min 1000 |  |  |  |  |  | pending: logic row: the decimator and its bench are not built yet |
-| decim_reset | decim_reset.unknowns | max 0 |  |  |  |  |  | pending: logic row: the decimator's reset test is not built yet |
-| decim_route | decim_flow.violations | max 0 |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
-| decim_slack_slow | decim_flow.slack_slow_ns | min 0 ns |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
-| decim_slack_fast | decim_flow.slack_fast_ns | min 0 ns |  |  |  |  |  | pending: logic row: the decimator's flow is not built yet |
+| agreement | model.agree_pct | max 3 % | 1.557 | 1.045 | 1.377 | 1.791 | model | met |
+| sndr | model.sndr_db | min 78 dB | 80.88 | 81.5 | 80.83 | 81.87 | model | met |
+| hd3 | model.hd3_dbc | max -85 dBc | -102 | -104.7 | -103.4 | -103 | model | met |
+| dr | model.dr_db | min 90 dB | 85.44 | 86.3 | 84.47 | 86.5 | model | unmet (stretch) |
+| decim_bench | decim_tb.failures | max 0 | 0 |  |  |  | RTL | met |
+| decim_checked | decim_tb.words | min 1000 | 2441 |  |  |  | RTL | met |
+| decim_reset | decim_reset.unknowns | max 0 | 0 |  |  |  | RTL | met |
+| decim_route | decim_flow.violations | max 0 | 0 |  |  |  | routed decimator | met |
+| decim_slack_slow | decim_flow.slack_slow_ns | min 0 ns | 0.287 |  |  |  | routed decimator | met |
+| decim_slack_fast | decim_flow.slack_fast_ns | min 0 ns | 0.122 |  |  |  | routed decimator | met |
 | area | integ1.area_um2 | reported um2 | 43625 (the bounding box of integ1) |  |  |  | layout | reported |
 
-Verdict of that run: OPEN
+Verdict of that run: PASS
 
-Run: `bash .ci/run` on a clean clone at commit 13ddb82, 2026-12-23, on this 8-core machine:
-SIGNOFF PASS for signoff/integ1.toml and SIGNOFF OPEN for signoff/notad2.toml, CI time 2964 s
-(49 min), 349 core-minutes of simulation (doc/design-notes.md, Run time). The commits after it
-change only documents, a comment in benches/mod_dc.sp, the pending list's reasons and
-tools/results_table.py, which wrote the table from that run's build/signoff/notad2. The whole
-CI ran again on clean clones of commit ee61814 (2640 s) and of bb3404d (2610 s, which adds size
-comments to the integrator netlists and swtg.sch and one pending row), with the same verdicts and
-the same figures. The project's own rows on the leaf cells (clk_gap12, clk_gap21,
-clk_delay1, clk_delay2, clk_p1_width, clk_p2_width, comp_decision, comp_correct, dac_overlap,
-outinv_levels) were met at all four corners in the same run, with the closest, clk_gap12, at
-2.30 ns against 2 ns at ff_cold.
+Run: `bash .ci/run` (with `env -i` and an empty HOME) on a clean clone at commit 8d85e3f,
+2026-12-24, on this 8-core machine: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF PASS for
+signoff/notad2.toml, pytest 70 passed, CI time 5002 s (83 min), about 450 core-minutes of
+simulation (doc/design-notes.md, Run time). The commits after it change only documents, the
+pending list's reasons and tools/results_table.py (the "from" label of the decimator's rows and
+the state of a stretch row), which wrote this table from that run's build/signoff/notad2;
+doc/datasheet.md was written from the same folder.
+
+The model rows come from the model bench: it characterises clkgen, comp, ota1 and ota2
+(schematic) and the extracted integ1 loaded by integ2 at each corner, and the model's noise is an
+estimate from .noise and kT/C (doc/design-notes.md, The model). The decimator's bench and reset
+test run the RTL in Icarus, and its flow rows come from the routed decimator of the stock
+OpenROAD flow, timed by OpenSTA at its slow and fast Liberty corners with a 5 % derate.
+
+The project's own rows were met in the same run: the leaf-cell timing rows at all four corners
+(the closest, clk_gap12, at 2.30 ns against 2 ns at ff_cold); ota1_class_ab, the class AB
+output current over that of the same OTA with its coupling capacitors removed, at 1.78 to 2.11
+(limit 1.5, ss_hot lowest); and the budget's rows at tt, power 5.34 % under the simulated
+0.7065 mW (within 12 %) and integ1's time constant 9.21 % under the simulated one (within 30 %).
 
 The drawn integ1 (signoff/integ1.toml, same run): zero DRC errors in the kit's KLayout deck, an
 LVS match, 193.5 um x 225.45 um (43,625 um2), and the settle row on its extraction at 0.00595,
-0.00336, 0.0135 and 0.00232 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). Both planted faults
-were caught in that run: one CI1 unit's top plate left unstrapped fails LVS in integ1.toml, and
-ota2's cascode-bias diode drawn ten times too wide makes ota_dc print no ota2 gain at any corner
-in notad2.toml. The layout is in doc/integ1-layout.png.
+0.00336, 0.0135 and 0.00232 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). The layout is in
+doc/integ1-layout.png. All four planted faults were caught in that run:
+
+| fault | slip | caught by |
+|---|---|---|
+| layout_ci1_unstrapped (integ1.toml) | one CI1 unit's top plate left unstrapped | lvs |
+| ota2_cascode_bias_wide | ota2's cascode-bias diode drawn ten times too wide | ota2_gain (ota_dc prints no gain) |
+| model_cd2_tenfold | integ2's CD2 drawn ten times the 100 fF unit | sndr (through the model's coefficients) |
+| decim_count_off_by_one | the decimation count ends at 30 | decim_bench |
 
 Mismatch runs use signoff's fixed seeds: 1 to 4 for function_mismatch and 1 to 10 for offset.
 function_mismatch spreads from 0.109 to 0.3755 %FS over its four seeds. The offset samples
@@ -90,12 +103,14 @@ spread from -2.13 to 4.08 mV, with a mean of 0.31 mV and 3 sigma of 6.29 mV. Its
 3 sigma (6.6 mV) is above the 5 mV line of the architecture's error budget. The locked row only
 reports it.
 
-Not met or not built: the model rows, the decimator rows and the two
-planted faults that come with the model and the logic (signoff/pending). The stab bench departs
-from design-review R4 in two stated ways (signoff/pending, stab-r4-holds). CI on a 2-core
-machine would take about 3 hours (signoff/pending, ci-time-2core). The power is met at
-0.7012 mW, but clkgen and daclogic draw about 0.32 mW against their 0.10 mW line of the
-architecture's power table (doc/notes/timing.md), which the 0.34 mW margin pays for.
+Not met: the stretch row dr, at 84.47 to 86.5 dB against 90 dB. ota1's flicker noise (22.7 uV
+in band at tt, estimated from .noise) is nearly four times its line in the budget, so the model's
+SNDR at -3 dBFS is 80.8 to 81.9 dB, met against 78 dB but short of the architecture's 84 dB
+estimate (doc/design-notes.md, The model). The stab bench departs from design-review R4 in two
+stated ways (signoff/pending, stab-r4-holds). CI on a 2-core machine would take about 4 hours
+(signoff/pending, ci-time-2core). The power is met at 0.7012 mW, but clkgen and daclogic draw
+about 0.32 mW against their 0.10 mW line of the architecture's power table
+(doc/notes/timing.md), which the 0.34 mW margin pays for.
 
 ## Running it
 

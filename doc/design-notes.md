@@ -239,7 +239,9 @@ is a plain second-order loop in real numbers (a 0.8 full-scale sine over 800 wor
 from -0.9 to 0.85 over 40 words each), 60 words of random bits, 8 words each of all ones, all
 zeros, alternating bits and ones after zeros, and a reset asserted 13 edges into a word followed
 by 100 more words. An optional `+bits=FILE` (one bit a line) adds a segment after a reset of its
-own. decim/tb/decim_reset_tb.sv resets the design from the unknown power-up state and then from
+own. decim/tb/run.sh gives it, unless a test names another file, 40,000 bits of the project's
+model (model/bitstream.py: ideal integrators, the netlists' coefficients, a 1 kHz sine at -1 dBFS),
+which take the count to 2441 words. decim/tb/decim_reset_tb.sv resets the design from the unknown power-up state and then from
 random values deposited in every register, and counts unknown bits of dout and dvalid over the
 400 edges after each reset. It also prints how many of those edges differ between the two runs.
 
@@ -347,17 +349,15 @@ The OTA terms are referred to the input by ((CS1 + Cin)/CS1)^2. The rhigh instan
 ngspice's .noise output with their thermal and 1/f noise (onoise_n.x1.xrbna.nr1 and the three
 others), so no 4kTR is added by hand. The bench fails if they make none.
 
-Figures of the model bench (signoff sim, schematic ota1, ota2, clkgen and comp, extracted integ1;
-tt from a run of the bench's script on one run folder, the other corners from `signoff sim ...
-model --corner ss_cold,ss_hot,ff_cold`, their post-processing rerun on the same simulations after
-the settling error was redefined against the ideal step):
+Figures of the model bench in the CI run of commit 8d85e3f (schematic ota1, ota2, clkgen and
+comp, extracted integ1; the g, leak and vos lines from the bench's info lines in the same run):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | row |
 |---|---|---|---|---|---|
-| agree_pct | 1.547 | 1.045 | 1.377 | 1.791 | max 3 % |
-| sndr_db | 81.35 | 81.5 | 80.83 | 81.87 | min 78 dB |
-| hd3_dbc | -101.7 | -104.7 | -103.4 | -103.0 | max -85 dBc |
-| dr_db | 84.85 | 86.3 | 84.47 | 86.5 | min 90 dB (stretch) |
+| agree_pct | 1.557 | 1.045 | 1.377 | 1.791 | max 3 % |
+| sndr_db | 80.88 | 81.5 | 80.83 | 81.87 | min 78 dB |
+| hd3_dbc | -102.0 | -104.7 | -103.4 | -103.0 | max -85 dBc |
+| dr_db | 85.44 | 86.3 | 84.47 | 86.5 | min 90 dB (stretch) |
 | g(delta), least over +-0.3 to +-2 V | 0.99975 | 0.99982 | 0.99969 | 0.99979 | |
 | leak1 a cycle | 4.2e-4 | 2.0e-4 | 6.0e-4 | 2.7e-4 | R1: 2e-3 or less |
 | vos | -0.27 mV | -0.31 mV | -0.27 mV | -0.23 mV | |
@@ -366,7 +366,8 @@ In-band noise at tt (input-referred, estimate): kT/C 11.39 uV, ota1 white 14.94 
 22.68 uV, refresh 12.29 uV. ota1's flicker noise is nearly four times its 6 uV line in the
 budget, and the refresh noise is 12.3 uV against 7 uV. With the loop's quantization noise the
 model reaches 80.8 to 81.9 dB of SNDR against the architecture's 84 dB, and DR 84.5 to 86.5 dB
-against the 90 dB stretch. Larger output current sources (the NMOS sources are 20 um^2 a side)
+against the 90 dB stretch. The planted fault model_cd2_tenfold (CD2 ten units) took the model's
+SNDR at tt to 68.9 dB in one `signoff sim` run of the patched copy, and CI caught it. Larger output current sources (the NMOS sources are 20 um^2 a side)
 would lower the flicker term. That change is not made here, so the stretch row stays unmet.
 
 ### Failures
@@ -485,11 +486,38 @@ decimator's benches and its OpenROAD flow about 10. CI would then take about 455
 about 60 to 70 minutes on 8 cores, bounded below by the 31-minute mod_dc runs, and about
 4 hours on 2 cores.
 
+**With the model, the budget and the decimator.** The CI run of commit 8d85e3f (a whole
+`bash .ci/run` on a clean clone, 8 cores) took 5002 s: signoff/notad2.toml's spec check 3082 s
+and its faults check 1709 s, the rest the build, pytest and integ1.toml. Core-minutes from the
+run folders' file times:
+
+| bench | runs | core-minutes | a run |
+|---|---|---|---|
+| mod_dc | 8 | 235.5 | 28.3 to 30.9 min |
+| model | 4 | 48.4 | 11.5 to 12.7 min |
+| offset | 10 | 36.2 | 3.4 to 3.8 min |
+| startup | 4 | 33.0 | 7.7 to 8.8 min |
+| stab | 4 | 14.2 | 3.2 to 4.2 min |
+| settle (notad2.toml; integ1.toml about the same again) | 4 | 8.5 | 1.8 to 2.6 min |
+| blk_comp, blk_daclogic, blk_clkgen, blk_outinv | 16 | 10.8 | 0.1 to 1.4 min |
+| budget (two decks side by side) | 1 | 3.2 wall, about 4.5 | |
+| decim_flow (the flow on 2 threads) | 1 | 3.1 wall, about 3.4 | |
+| decim_tb, decim_reset, ota_dc, ota_ab | 10 | 0.4 | under 15 s |
+| total of the spec check | | 393 | |
+
+The faults check reruns the model bench at four corners for model_cd2_tenfold (about 48
+core-minutes more, two runs at a time here, which is why it took 28 minutes), ota_dc for
+ota2_cascode_bias_wide and decim_tb for decim_count_off_by_one. With integ1.toml's settle runs the
+whole CI comes to about 450 core-minutes, against the 455 projected above. The model bench's
+200-cycle agreement record is part of a 231-cycle integ deck (ten of its cycles hold p2 for 1 us)
+that takes about 9.5 minutes on trap at tt; the rest of the bench (clkgen, comp, ota decks,
+Verilator build and thirteen 2^17-cycle spectra) takes about 2 minutes.
+
 **Two cores.** The locked rows fix the eight 320-cycle mod_dc runs (four corners, four mismatch
-seeds). At 29 min each they alone need 116 minutes on 2 cores. To keep the whole CI within 120
-minutes there, with the model added, a run would have to take about 8 minutes, three to four times
-faster than now and beyond every lever measured above. The row ci-time-2core stays in
-signoff/pending with these figures.
+seeds). At 29 min each they alone need 116 minutes on 2 cores, and the whole CI would need about
+450 / 2 = 225 minutes there. To keep it within 120 minutes, a mod_dc run would have to take
+about 8 minutes, three to four times faster than now and beyond every lever measured above. The
+row ci-time-2core stays in signoff/pending with these figures.
 
 ## Crossings
 
