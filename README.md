@@ -71,7 +71,9 @@ signoff/notad2.toml, pytest 70 passed, CI time 5002 s (83 min), about 450 core-m
 simulation (doc/design-notes.md, Run time). The commits after it change only documents, the
 pending list's reasons and tools/results_table.py (the "from" label of the decimator's rows and
 the state of a stretch row), which wrote this table from that run's build/signoff/notad2;
-doc/datasheet.md was written from the same folder.
+doc/datasheet.md was written from the same folder. The whole CI ran again on a clean clone of
+commit 6b26aca, which adds these documents, with the same verdicts and an identical
+spec/values.csv (CI time 5722 s; its spec check took 3805 s against 3082 s, on the same figures).
 
 The model rows come from the model bench: it characterises clkgen, comp, ota1 and ota2
 (schematic) and the extracted integ1 loaded by integ2 at each corner, and the model's noise is an
