@@ -106,16 +106,8 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
-def top_deck(folder, name, title, parts):
-    lines = [title, f".include {setting('SIGNOFF_HEADER')}", f".include {setting('SIGNOFF_NETLIST')}"]
-    lines += [f".include {ROOT / part}" for part in parts]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines + [".end", ""]))
-    return path
-
-
 def run_decks(folder, decks):
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK="ihp-sg13g2", ROOT=str(ROOT))
     jobs = []
     for deck in decks:
         log = open(folder / (deck.stem + ".log"), "w")
@@ -139,12 +131,7 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     temp = float(setting("SIGNOFF_TEMP"))
     spiceinit(folder)
-    power_deck = top_deck(folder, "budget_power", "budget power: notad2, 40 cycles",
-                          ["netlist/cmfb.spice", "netlist/integ2.spice", "netlist/notad2.spice",
-                           "budget/power.sp"])
-    step_deck = top_deck(folder, "budget_step", "budget step: integ1 full reference step",
-                         ["netlist/cmfb.spice", "netlist/integ2.spice", "budget/step.sp"])
-    run_decks(folder, [power_deck, step_deck])
+    run_decks(folder, [ROOT / "budget" / "power.sp", ROOT / "budget" / "step.sp"])
 
     # EXTRACTED CAPACITORS
     extracted = budget.read_subckts(setting("SIGNOFF_NETLIST"))["integ1"]

@@ -1,4 +1,9 @@
 * budget power: notad2 whole circuit for the mean supply power, as mod_dc but 40 cycles
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/netlist/cmfb.spice
+.include $ROOT/netlist/integ2.spice
+.include $ROOT/netlist/notad2.spice
 .param tclk = 195.3125n
 .param ncyc = 40
 .param uin = 0.25
@@ -48,3 +53,4 @@ run
 wrdata budget_power.txt i(vdda) v(clk)
 quit
 .endc
+.end

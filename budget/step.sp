@@ -1,4 +1,8 @@
 * budget step: integ1 after a full reference step, for its time constant and settling error
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/netlist/cmfb.spice
+.include $ROOT/netlist/integ2.spice
 .param T=195.3125n
 vdd vdda 0 {vdd}
 
@@ -52,3 +56,4 @@ tran 0.1n 2367.2n 0 0.5n
 wrdata budget_step.txt v(v1p) v(v1n) v(vcmo) v(p2)
 quit
 .endc
+.end
