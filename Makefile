@@ -89,13 +89,21 @@ signoff: cells layout
 	  signoff run $$cfg || rc=1; done; exit $$rc
 
 # integ1 drawn by one Magic script on the kit's generators; the layer fix adds what Magic leaves off rhigh.
-layout: build/layout/integ1.gds
+# Its extraction for simulation, with parallel transistors merged, is what the benches run.
+layout: build/layout/integ1.gds build/layout/integ1_merged.spice
 build/layout/integ1.gds: layout/integ1.tcl tools/fix_rhigh.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ1.tcl >build/layout/integ1.log 2>&1 \
 	  || { cat build/layout/integ1.log; exit 1; }
 	@grep -q '^integ1 ' build/layout/integ1.log || { cat build/layout/integ1.log; echo "magic stopped early"; exit 1; }
 	$(PY) tools/fix_rhigh.py build/layout/integ1_magic.gds $@
+
+build/layout/integ1_merged.spice: build/layout/integ1.gds layout/extract.tcl tools/merge_extraction.py netlist/integ1.spice
+	@rm -f build/layout/integ1_flat.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl >build/layout/extract.log 2>&1 \
+	  || { cat build/layout/extract.log; exit 1; }
+	@test -s build/layout/integ1_flat.spice || { cat build/layout/extract.log; echo "magic extracted nothing"; exit 1; }
+	$(PY) tools/merge_extraction.py build/layout/integ1_flat.spice netlist/integ1.spice integ1 $@
 
 # The error budget at the design point (tt); `signoff sim signoff/notad2.toml budget` checks it.
 budget:

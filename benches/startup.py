@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 WINDOW_V, TOGGLES = 0.05, 4
+HOLD_S = 2.5e-6   # settled time judged only where the record goes on this long after it
 
 
 def samples_at_clock_falls(t, clk, vdda, *signals):
@@ -29,6 +30,9 @@ def settled_time(times, cm1, cm2, bs, target, vddd):
     toggles = int(np.sum(bits[1:] != bits[:-1]))
     if toggles < TOGGLES:
         return None, f"BS toggled {toggles} times after the common modes settled"
+    if times[-1] - times[first] < HOLD_S:
+        return None, (f"the record ends {1e6 * (times[-1] - times[first]):.2f} us after the common modes "
+                      f"settled, under the {1e6 * HOLD_S:.1f} us that they must stay settled")
     return times[first], None
 
 

@@ -5,7 +5,7 @@ startup: notad2 from a 10 us ramp of VDDA, every node at 0 V, clock running
 .include $ROOT/netlist/notad2.spice
 .param tclk = 195.3125n
 .param tramp = 10u
-.param tstop = 20u
+.param tstop = 15u
 .param vrefcm = 1.65
 * VDDA ramps from 0 to vdd in 10 us; everything else follows as a share of it (B sources as
 * bench stimulus only, outside the IP)
@@ -30,7 +30,8 @@ bclk clk_s 0 v = v(clk_u) * v(vdda)
 rclk clk_s clk 50
 xdut vdda 0 vddd inp inn refp refn ibias clk bs notad2
 xload bsbuf bs vddd 0 sg13g2_buf_1
-* integration as in mod_dc: trapezoidal with the step held to 1 ns
+* integration as in mod_dc: trapezoidal with the step held to 1 ns. The run ends 2.5 us past the
+* 12.5 us limit, the time that benches/startup.py asks the loop to stay settled.
 .options method=trap reltol=1e-4 klu
 .tran 0.2n {tstop} 0 1n uic
 .control

@@ -120,11 +120,11 @@ def test_mod_dc_post_fails_on_a_mid_rail_bit(tmp_path):
     assert res.returncode != 0 and "err_pct" not in res.stdout
 
 
-def startup_record(folder, t_settle, toggles=True, vdd=3.3, glitch=False):
+def startup_record(folder, t_settle, toggles=True, vdd=3.3, glitch=False, t_stop=15e-6):
     """Waveforms as the startup deck writes them: the common modes ramp to VDDA/2 by t_settle,
     BS toggles every cycle after it (or never), CLK runs at full VDDA; with glitch, the common
     modes jump 0.2 V for 2 ns at every CLK rise (switching edges), which must not count."""
-    t = np.linspace(0, 20e-6, 200001)
+    t = np.linspace(0, t_stop, int(round(t_stop / 1e-10)) + 1)
     cm = np.where(t < t_settle, vdd / 2 * t / t_settle, vdd / 2)
     phase = ((t - T0) % TCLK) / TCLK
     if glitch:
@@ -154,6 +154,12 @@ def test_startup_post_fails_without_toggling(tmp_path):
     startup_record(tmp_path, 11e-6, toggles=False)
     res = run_post(ROOT / "benches" / "startup.py", tmp_path)
     assert res.returncode != 0 and "settled_us" not in res.stdout
+
+
+def test_startup_post_fails_when_settled_too_late_to_hold(tmp_path):
+    startup_record(tmp_path, 13e-6)
+    res = run_post(ROOT / "benches" / "startup.py", tmp_path)
+    assert res.returncode != 0 and "settled_us" not in res.stdout and "stay settled" in res.stderr
 
 
 def test_startup_post_fails_when_never_settled(tmp_path):
