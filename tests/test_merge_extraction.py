@@ -89,3 +89,25 @@ def test_unknown_element_fails(tmp_path):
     magic.write_text((CASES / "merge_magic.spice").read_text().replace(".ends", "D1 out vss dantenna\n.ends"))
     res, out = merged(tmp_path, magic)
     assert res.returncode != 0 and "does not know" in res.stderr and not out.exists()
+
+
+def test_shorted_dummy_keeps_its_area_on_both_sides(tmp_path):
+    magic = tmp_path / "magic.spice"
+    magic.write_text((CASES / "merge_magic.spice").read_text().replace(
+        ".ends", "X7 out in out vss sg13_hv_nmos ad=0.6p pd=4u as=0 ps=0 w=2u l=0.45u\n"
+                 "X8 out in out vss sg13_hv_nmos ad=0.6p pd=4u as=1p ps=6u w=2u l=0.45u\n.ends"))
+    res, out = merged(tmp_path, magic)
+    assert res.returncode == 0, res.stderr
+    dummy = [values(w) for w in elements(out.read_text()) if w[1] == w[3] == "out"]
+    assert len(dummy) == 1
+    v = dummy[0]
+    # the kit would replace a zero as with its own estimate, so none is written
+    assert v["as"] == v["ad"] == pytest.approx(0.55e-12) and v["ps"] == v["pd"] == pytest.approx(3.5e-6)
+
+
+def test_zero_junction_on_a_transistor_fails(tmp_path):
+    magic = tmp_path / "magic.spice"
+    text = (CASES / "merge_magic.spice").read_text()
+    magic.write_text(text.replace("as=0.3p ps=2.6u", "as=0 ps=0").replace("ad=0.5p pd=3.6u", "ad=0 pd=0"))
+    res, out = merged(tmp_path, magic)
+    assert res.returncode != 0 and "junction of zero" in res.stderr and not out.exists()

@@ -110,9 +110,17 @@ def merge(devices):
 
     merged = []
     for (model, _, _, _, rest), group in groups.items():
-        n = group["count"]
+        n, sums, nodes = group["count"], group["sums"], group["nodes"]
+        if nodes[0] == nodes[2]:
+            # A shorted dummy's two diffusions are one node. Magic books it on one side and gives
+            # the other as=0, which the kit reads as "compute the junctions from w" for both sides.
+            area, perimeter = (sums["ad"] + sums["as"]) / 2, (sums["pd"] + sums["ps"]) / 2
+            sums = {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
+        elif min(sums.values()) <= 0:
+            raise ExtractionError(f"a {model} between {nodes[0]} and {nodes[2]} has a junction of zero, "
+                                  "which the kit would replace with its own estimate")
         values = dict(rest)
-        values.update({key: f"{group['sums'][key] / n:.6g}" for key in JUNCTION})
+        values.update({key: f"{sums[key] / n:.6g}" for key in JUNCTION})
         if n > 1:
             values["m"] = str(n)
         values["pre_layout"] = "0"
