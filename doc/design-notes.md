@@ -204,6 +204,48 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    fraction of a fF across the switches). Fix: trapezoidal integration with KLU and the
    step held to 1 ns. None of eight perturbed 40-cycle runs at tt and eight at ss_cold stopped
    (Run time).
+4. **The extraction that the benches simulate.** Magic writes every finger and every repeated
+   unit as a device of its own, so integ1 extracts to 160 MOS, and device evaluation is about
+   82 % of a whole-circuit run. `make layout` now extracts the drawn cell once more for
+   simulation (layout/extract.tcl: the GDS flattened, capacitance only, every device as drawn)
+   and tools/merge_extraction.py merges the parallel transistors into build/layout (never
+   committed). A merged device is the drawn transistor: m=N with the finger's own w and l, and
+   each diffusion net keeps the sum of its fingers' junction areas and perimeters. The kit's
+   mismatch then draws once at the total area (sigma over the root of m·w·l). Capacitors and
+   resistors keep their own instances and draws, parasitic capacitors between the same two nets
+   are added, and the subcircuit takes the schematic's name, port order and port names. Both
+   configurations take it through integ1's `extracted` key; signoff's DRC and LVS still read the
+   GDS, and its pex check matches the netlist against the schematic (`signoff run
+   signoff/integ1.toml --only drawn`: LVS match, pex passed, 64 MOS in the run folders' netlist).
+
+   | integ1 | MOS | of which ota1 | CMFB | switches | capacitors | wiring | MOS in mod_dc's deck |
+   |---|---|---|---|---|---|---|---|
+   | every finger a device (signoff's extraction) | 160 | 100 | 20 | 40 | 98 cap_cmim, 16 rhigh | 1751.8 fF | 382 |
+   | parallel transistors merged | 64 | 26 | 18 | 20 | 98 cap_cmim, 16 rhigh | 1751.8 fF | 286 |
+
+   The first merge moved v1 by 75 uV and v2 by 1.19 mV over a 40-cycle cut at tt, where a
+   tighter reltol (1e-5) moves either netlist by under 4.4 uV and 12 uV and a reversed device
+   order by 4.2 uV and 15 uV. Cause: Magic books a shorted dummy's diffusion on one side and
+   writes as=0 on the other, and the kit's MOS subcircuit reads as=0 as "compute both junctions
+   from w". In signoff's extraction that adds the kit's estimate to the three dummies on vcmfb
+   (ota1's CMFB control node), 2.7 um² of junction area and 18 um of perimeter more than drawn.
+   The first merge did the same for the NMOS pair only. Fix: a shorted dummy's two diffusions are one node, so the merge
+   writes half its area and perimeter on each side, and a zero junction on any other transistor
+   fails the build. With the three dummies read the same way in both netlists, merged against
+   unmerged differ by 6.1 uV and 13 uV over 24 cycles at tt, the numerical floor, so merging
+   itself moves nothing.
+
+   The 40-cycle cut of mod_dc (signoff's deck at the corner, cut from 320 cycles, v1 and v2
+   sampled 2 ns before each CLK rise over cycles 5 to 39, ngspice run directly in four runs side
+   by side), with the final merge:
+
+   | corner | merged against | max v1 difference | max v2 difference | decided bits |
+   |---|---|---|---|---|
+   | tt | signoff's extraction | 17.9 uV | 0.185 mV | the same 35 |
+   | ss_cold | signoff's extraction | 16.0 uV | 0.165 mV | the same 35 |
+   | tt | signoff's extraction, dummies read alike | 9.4 uV | 0.037 mV | the same 35 |
+   | ss_cold | signoff's extraction, dummies read alike | 7.3 uV | 0.068 mV | the same 35 |
+   | tt | (no merge: signoff's extraction against itself in reverse device order) | 4.2 uV | 0.015 mV | the same 35 |
 
 ## The sinc3 decimator
 
