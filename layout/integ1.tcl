@@ -768,6 +768,14 @@ pin oap metal2 [mirror 36.0] 45.0
 pin vdda metal1 10.0 78.25
 pin vss metal1 10.0 0.75
 
+# Net labels, not ports, on CS1's plates: the extraction for simulation keeps the schematic's
+# names for them, which the budget bench reads
+foreach net {tp tn lp ln} {
+    set x [lindex $span($net) 0]
+    box values ${x}um [track $net]um ${x}um [track $net]um
+    label $net c metal3
+}
+
 select top cell
 puts "integ1 [box values]"
 gds write $out
