@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 import os
+import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spice  # noqa: E402
 
 NCYC, NAVG, UIN = 320, 256, 0.25
 T0, TCLK = 10e-9, 195.3125e-9     # the deck's first CLK rise and period
@@ -11,11 +15,8 @@ T0, TCLK = 10e-9, 195.3125e-9     # the deck's first CLK rise and period
 def bits_at_clock_falls(t, bs, clk, vdd, vddd):
     """{cycle: BS (0/1)} at each falling crossing of CLK through vdd/2, the cycle counted from T0;
     None where BS is mid-rail."""
-    hi = clk > vdd / 2
-    falls = np.nonzero(hi[:-1] & ~hi[1:])[0]
     out = {}
-    for i in falls:
-        tf = t[i] + (t[i + 1] - t[i]) * (clk[i] - vdd / 2) / (clk[i] - clk[i + 1])
+    for tf in spice.crossings(t, clk, vdd / 2, False):
         k = int(np.floor((tf - T0) / TCLK))
         v = np.interp(tf, t, bs)
         if k in out:
@@ -43,8 +44,10 @@ def main():
     folder = setting("SIGNOFF_DIR")
     vdd = float(setting("SIGNOFF_VDD"))
     vddd = float(setting("SIGNOFF_VDDD"))
-    data = np.loadtxt(os.path.join(folder, "mod_dc_bs.txt"))
-    t, bs, clk = data[:, 0], data[:, 1], data[:, 3]
+    try:
+        t, (bs, clk) = spice.record(os.path.join(folder, "mod_dc_bs.txt"), 2)
+    except spice.SimulationError as error:
+        sys.exit(f"mod_dc.py: {error}")
     bits = bits_at_clock_falls(t, bs, clk, vdd, vddd)
     missing = [k for k in range(NCYC - NAVG, NCYC) if k not in bits]
     if missing:

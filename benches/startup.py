@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
 import os
+import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import spice  # noqa: E402
 
 WINDOW_V, TOGGLES = 0.05, 4
 
 
 def samples_at_clock_falls(t, clk, vdda, *signals):
     """Each signal at every falling crossing of CLK through VDDA(t)/2, with the crossing times."""
-    hi = clk > vdda / 2
-    falls = np.nonzero(hi[:-1] & ~hi[1:])[0]
-    times = []
-    for i in falls:
-        a, b = clk[i] - vdda[i] / 2, clk[i + 1] - vdda[i + 1] / 2
-        times.append(t[i] + (t[i + 1] - t[i]) * a / (a - b))
-    times = np.array(times)
+    times = spice.crossings(t, clk - vdda / 2, 0.0, False)
     return times, [np.interp(times, t, s) for s in signals]
 
 
@@ -44,9 +42,10 @@ def main():
     folder = setting("SIGNOFF_DIR")
     vdd = float(setting("SIGNOFF_VDD"))
     vddd = float(setting("SIGNOFF_VDDD"))
-    d = np.loadtxt(os.path.join(folder, "startup_w.txt"))
-    t = d[:, 0]
-    v1p, v1n, v2p, v2n, bs, clk, vdda = (d[:, k] for k in (1, 3, 5, 7, 9, 11, 13))
+    try:
+        t, (v1p, v1n, v2p, v2n, bs, clk, vdda) = spice.record(os.path.join(folder, "startup_w.txt"), 7)
+    except spice.SimulationError as error:
+        sys.exit(f"startup.py: {error}")
     times, (v1p, v1n, v2p, v2n, bs) = samples_at_clock_falls(t, clk, vdda, v1p, v1n, v2p, v2n, bs)
     when, why = settled_time(times, (v1p + v1n) / 2, (v2p + v2n) / 2, bs, vdd / 2, vddd)
     if why:

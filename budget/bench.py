@@ -2,13 +2,14 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import budget  # noqa: E402
+import spice   # noqa: E402
 
 ROOT = budget.ROOT
 T0, TCLK = 10e-9, 195.3125e-9     # power.sp: first CLK rise and period
@@ -26,22 +27,6 @@ def setting(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def load_record(path, columns):
-    """wrdata's pairs of (time, value) columns: time and the values, checked for shape."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name}: not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name}: {error}") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 100:
-        raise BenchError(f"{path.name}: {data.shape} is not {2 * columns} columns of a record")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path.name}: values not finite or time not increasing")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
 def mean_power(t, current, vdd, start, stop):
@@ -62,21 +47,19 @@ def value_at(t, v, when):
 
 
 def last_rise(t, v, level):
-    above = v > level
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    rises = spice.crossings(t, v, level, True)
     if len(rises) == 0:
         raise BenchError("no rising edge found")
-    i = rises[-1]
-    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    return float(rises[-1])
 
 
 def last_above(t, error, level, start):
     """Last time after start at which error exceeds level, interpolated to the crossing."""
-    idx = np.nonzero((t >= start) & (error > level))[0]
-    if len(idx) == 0 or idx[-1] + 1 >= len(t):
+    after = t >= start
+    falls = spice.crossings(t[after], error[after], level, False)
+    if len(falls) == 0 or error[-1] > level:
         raise BenchError(f"the error never crosses {level:g} after the edge")
-    i = idx[-1]
-    return float(t[i] + (error[i] - level) * (t[i + 1] - t[i]) / (error[i] - error[i + 1]))
+    return float(falls[-1])
 
 
 def step_figures(t, v1, cm_error, p2, vdd):
@@ -100,38 +83,12 @@ def step_figures(t, v1, cm_error, p2, vdd):
             "settle_time": last_above(t, error, 5e-4, edge) - edge, "tau": tau}
 
 
-def spiceinit(folder):
-    kit = pathlib.Path(setting("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    text = kit.read_text().replace("$PDK/", "ihp-sg13g2/")
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-
-
-def run_decks(folder, decks):
-    env = dict(os.environ, PDK="ihp-sg13g2", ROOT=str(ROOT))
-    jobs = []
-    for deck in decks:
-        log = open(folder / (deck.stem + ".log"), "w")
-        jobs.append((deck, log, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=env,
-                                                 stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for deck, log, job in jobs:
-        job.wait()
-        log.close()
-        text = (folder / (deck.stem + ".log")).read_text()
-        bad = [line for line in text.splitlines() if line.lower().startswith("error")
-               or "timestep too small" in line or "simulation(s) aborted" in line]
-        if job.returncode != 0 or bad:
-            failed.append(f"{deck.name}: exit {job.returncode} {bad[:3]}")
-    if failed:
-        raise BenchError("; ".join(failed))
-
-
 def main():
     folder = pathlib.Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
     temp = float(setting("SIGNOFF_TEMP"))
-    spiceinit(folder)
-    run_decks(folder, [ROOT / "budget" / "power.sp", ROOT / "budget" / "step.sp"])
+    spice.run(folder, [ROOT / "budget" / "power.sp", ROOT / "budget" / "step.sp"],
+              ["budget_power.txt", "budget_step.txt"])
 
     # EXTRACTED CAPACITORS
     extracted = budget.read_subckts(setting("SIGNOFF_NETLIST"))["integ1"]
@@ -145,11 +102,11 @@ def main():
     settle = budget.settling(design)
 
     # SIMULATION
-    t, (current, _) = load_record(folder / "budget_power.txt", 2)
+    t, (current, _) = spice.record(folder / "budget_power.txt", 2, least_rows=100)
     if t[-1] < T0 + 0.999 * POWER_CYCLES * TCLK:
         raise BenchError(f"budget_power.txt ends at {t[-1]:.4e} s")
     power_sim = mean_power(t, current, vdd, T0 + POWER_FROM * TCLK, T0 + POWER_CYCLES * TCLK)
-    t, (v1p, v1n, vcmo, p2) = load_record(folder / "budget_step.txt", 4)
+    t, (v1p, v1n, vcmo, p2) = spice.record(folder / "budget_step.txt", 4, least_rows=100)
     step = step_figures(t, v1p - v1n, (v1p + v1n) / 2 - vcmo, p2, vdd)
 
     print(f"a1_extracted = {a1_extracted:.5f}")
@@ -169,5 +126,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, spice.SimulationError, OSError, ValueError, KeyError) as error:
         sys.exit(f"budget bench: {error}")

@@ -2,17 +2,18 @@
 extracted integ1 over 200 cycles and take the long spectra on Verilator."""
 import os
 import pathlib
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import netcaps    # noqa: E402
 import spectrum   # noqa: E402
+import spice      # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 T = 195.3125e-9
 K_BOLTZMANN = 1.380649e-23
@@ -54,43 +55,6 @@ def environment():
     return corner
 
 
-# NGSPICE
-def spiceinit(work):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    text = (kit / ".spiceinit").read_text()
-    (work / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-
-
-def ngspice(deck, work, outputs):
-    env = dict(os.environ, ROOT=str(ROOT), PDK="ihp-sg13g2")
-    log = work / (deck.stem + ".log")
-    with open(log, "w") as out:
-        rc = subprocess.call(["ngspice", "-b", str(deck)], cwd=work, env=env, stdout=out,
-                             stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if rc != 0 or "simulation interrupted" in text.lower() or "timestep too small" in text.lower():
-        raise BenchError(f"ngspice failed on {deck.name} (see {log.name})")
-    for name in outputs:
-        if not (work / name).is_file() or (work / name).stat().st_size == 0:
-            raise BenchError(f"{deck.name} wrote no {name}")
-    return text
-
-
-def table(path, columns):
-    """A wrdata file as columns; wrdata repeats the scale before every vector."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2 * columns:
-        raise BenchError(f"{path.name}: {data.shape[1]} columns, expected {2 * columns}")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    k = np.nonzero(above[1:] != above[:-1])[0]
-    k = k[above[k + 1] == rising]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 # CLOCK PHASES
 PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
 START = 10e-9   # CLK's rise in cycle 0 of the integ deck
@@ -99,8 +63,8 @@ START = 10e-9   # CLK's rise in cycle 0 of the integ deck
 def phase_edges(work, vdd):
     """Each phase's rising and falling edge, as (start, end) of its 0-100 % ramp in seconds after
     CLK's rise, within one cycle."""
-    t, columns = table(work / "clkgen.dat", 9)
-    clk = crossings(t, columns[0], vdd / 2, True)
+    t, columns = spice.record(work / "clkgen.dat", 9)
+    clk = spice.crossings(t, columns[0], vdd / 2, True)
     clk = clk[clk > 390e-9]
     if len(clk) < 2:
         raise BenchError("clkgen: no CLK edges in cycles 3 and 4")
@@ -109,8 +73,8 @@ def phase_edges(work, vdd):
     for name, v in zip(PHASES, columns[1:]):
         edges[name] = {}
         for rising in (True, False):
-            t10 = crossings(t, v, 0.1 * vdd, rising)
-            t90 = crossings(t, v, 0.9 * vdd, rising)
+            t10 = spice.crossings(t, v, 0.1 * vdd, rising)
+            t90 = spice.crossings(t, v, 0.9 * vdd, rising)
             first, last = (t10, t90) if rising else (t90, t10)
             first = first[(first >= start) & (first < start + T)]
             if len(first) != 1:
@@ -226,8 +190,8 @@ def ideal_parameters(coefficients):
 
 # CHARACTERISATION
 def comparator_offset(work, vdd):
-    t, (st, q, d) = table(work / "comp.dat", 3)
-    strobes = crossings(t, st, vdd / 2, True)
+    t, (st, q, d) = spice.record(work / "comp.dat", 3)
+    strobes = spice.crossings(t, st, vdd / 2, True)
     decided = strobes + 20e-9
     decided = decided[decided < t[-1]]
     if len(decided) < 60:
@@ -276,8 +240,8 @@ def unity_gain_frequency(f, magnitude):
 def noise_terms(work, temp_c, coefficients, f_cl):
     """Input-referred noise of one sample, V^2, from .noise and kT/C; each term is an estimate."""
     t_kelvin = temp_c + 273.15
-    data = np.loadtxt(work / "ota_noise.dat", ndmin=2)
-    f, s_in, s_out, refresh = data[:, 0], data[:, 1] ** 2, data[:, 3] ** 2, data[:, 5]
+    f, (inoise, onoise, refresh) = spice.record(work / "ota_noise.dat", 3)
+    s_in, s_out = inoise ** 2, onoise ** 2
     gain2 = s_out / s_in
     ota = s_in - refresh / gain2
     band = (f >= 100) & (f <= 20e3)
@@ -298,8 +262,8 @@ def noise_terms(work, temp_c, coefficients, f_cl):
 def settling_errors(t, v1, p2, vdd, bases, step_cycles, a1):
     """g(delta) = 1 - the step's error 85 ns into p2, against the value that the held p2 reached,
     as a share of the ideal step a1 delta."""
-    rises = crossings(t, p2, vdd / 2, True)
-    falls = crossings(t, p2, vdd / 2, False)
+    rises = spice.crossings(t, p2, vdd / 2, True)
+    falls = spice.crossings(t, p2, vdd / 2, False)
     deltas, g = [], []
     for n, delta in zip(step_cycles, STEPS):
         rise = rises[(rises > bases[n]) & (rises < bases[n] + T)]
@@ -352,8 +316,8 @@ def record_inputs():
 
 
 def sampled(work, vdd):
-    t, (v1, cm, p1, p2) = table(work / "integ.dat", 4)
-    falls = crossings(t, p1, vdd / 2, False)
+    t, (v1, cm, p1, p2) = spice.record(work / "integ.dat", 4)
+    falls = spice.crossings(t, p1, vdd / 2, False)
     if len(falls) < CYCLES:
         raise BenchError(f"integ: {len(falls)} p1 falls, expected {CYCLES}")
     falls = falls[:CYCLES]
@@ -400,22 +364,21 @@ def main():
     corner = environment()
     work = pathlib.Path(corner["dir"])
     vdd = corner["vdd"]
-    spiceinit(work)
     coefficients = netcaps.coefficients()
 
     # blocks at this corner
-    ngspice(DECKS / "clkgen.sp", work, ["clkgen.dat"])
-    ngspice(DECKS / "comp.sp", work, ["comp.dat"])
-    log = ngspice(DECKS / "ota.sp", work, ["ota_dc.dat", "ota_ac.dat", "ota_noise.dat"])
+    spice.run(work, [DECKS / "clkgen.sp"], ["clkgen.dat"])
+    spice.run(work, [DECKS / "comp.sp"], ["comp.dat"])
+    log = spice.run(work, [DECKS / "ota.sp"], ["ota_dc.dat", "ota_ac.dat", "ota_noise.dat"])[0]
     edges = phase_edges(work, vdd)
     comp_offset = comparator_offset(work, vdd)
     cmerr = [float(x) for line in log.splitlines() if line.startswith("cmerr") for x in line.split()[1:]]
     if len(cmerr) != 2 or max(cmerr) > 0.01:
         raise BenchError(f"ota sweep: output common mode off by {cmerr} V")
-    _, (vod1, vid1, vod2, vid2) = table(work / "ota_dc.dat", 4)
+    _, (vod1, vid1, vod2, vid2) = spice.record(work / "ota_dc.dat", 4)
     grid1, gains1, a01 = gain_table(vod1, vid1)
     grid2, gains2, a02 = gain_table(vod2, vid2)
-    f_ac, (magnitude,) = table(work / "ota_ac.dat", 1)
+    f_ac, (magnitude,) = spice.record(work / "ota_ac.dat", 1)
     beta = coefficients["ci1"] / (coefficients["ci1"] + coefficients["cs1"] + CIN1)
     f_cl = beta * unity_gain_frequency(f_ac, magnitude)
     noise = noise_terms(work, corner["temp"], coefficients, f_cl)
@@ -427,7 +390,7 @@ def main():
     free_bits, _, _ = run_model(binary, work, "bits", ideal, u[AGREE_START:])
     bits[AGREE_START:] = free_bits
     bases = stimulus(edges, u, bits, held, vdd, work / "drive.txt")
-    ngspice(DECKS / "integ.sp", work, ["integ.dat"])
+    spice.run(work, [DECKS / "integ.sp"], ["integ.dat"])
     v1, waves, cm_error = sampled(work, vdd)
 
     # fit
@@ -476,6 +439,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, spice.SimulationError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

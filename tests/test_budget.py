@@ -169,17 +169,6 @@ def test_step_figures_refuse_bad_records():
         bench.step_figures(t, v1, cm, np.zeros_like(p2), 3.3)
 
 
-def test_load_record_missing_or_garbled(tmp_path):
-    with pytest.raises(bench.BenchError):
-        bench.load_record(tmp_path / "budget_power.txt", 2)
-    with pytest.raises(bench.BenchError):
-        bench.load_record(CASES / "budget_garbled.txt", 2)
-    short = tmp_path / "short.txt"
-    np.savetxt(short, np.column_stack([np.arange(500.0)] * 4))
-    with pytest.raises(bench.BenchError):
-        bench.load_record(short, 1)
-
-
 def test_bench_without_signoff_fails(tmp_path):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, str(ROOT / "budget" / "bench.py")], env=env,

@@ -182,6 +182,42 @@ def test_startup_post_fails_on_a_missing_setting(tmp_path, name):
     assert res.returncode != 0 and "settled_us" not in res.stdout and name in res.stderr
 
 
+# POST SCRIPTS ON NGSPICE RECORDS
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_mod_dc_post_on_an_ngspice_record(tmp_path):
+    spice.run(tmp_path, [CASES / "mod_dc_record.sp"], ["mod_dc_bs.txt"], minutes=2)
+    res = run_post(ROOT / "benches" / "mod_dc.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    bits = [0 if k % 4 == 3 else 1 for k in range(64, 320)]
+    f = figures(res.stdout)
+    assert f["ones_last256"] == 192
+    assert f["bs_avg"] == pytest.approx(mod_dc.triangular_average(bits), abs=1e-6)
+    assert f["err_pct"] == pytest.approx(100 * abs(mod_dc.triangular_average(bits) - 0.25), abs=1e-4)
+
+
+def test_startup_post_on_an_ngspice_record(tmp_path):
+    """The common modes come within 50 mV of 1.65 V at 11 us x 1.6/1.65 = 10.67 us; the next
+    CLK fall is 10.850 us."""
+    spice.run(tmp_path, [CASES / "startup_record.sp"], ["startup_w.txt"], minutes=2)
+    res = run_post(ROOT / "benches" / "startup.py", tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert figures(res.stdout)["settled_us"] == pytest.approx(10.85, abs=0.001)
+
+
+@pytest.mark.parametrize("script,record", [("mod_dc.py", "mod_dc_bs.txt"), ("startup.py", "startup_w.txt")])
+def test_post_fails_on_a_missing_or_garbled_record(tmp_path, script, record):
+    res = run_post(ROOT / "benches" / script, tmp_path)
+    assert res.returncode != 0 and not res.stdout and "not written" in res.stderr
+    (tmp_path / record).write_text("1e-9 0.1 1e-9\n2e-9 0.2 2e-9\n")
+    res = run_post(ROOT / "benches" / script, tmp_path)
+    assert res.returncode != 0 and not res.stdout and "columns" in res.stderr
+
+
 crossings_table = load(ROOT / "tools" / "crossings_table.py")
 
 

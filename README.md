@@ -165,7 +165,9 @@ and copies its records (parameters, spectrum, level sweep, agreement) to build/m
 - `tools/datasheet.py` writes doc/datasheet.md and its plots (`make datasheet`);
   `tools/results_table.py` writes the results table above, and the datasheet uses its readers.
 - `benches/` plain ngspice decks: ota_dc, ota_ab, stab, settle, offset, startup, mod_dc (with
-  their post-scripts), and `benches/blocks/` for the leaf cells' own benches.
+  their post-scripts), and `benches/blocks/` for the leaf cells' own benches. `benches/spice.py`
+  runs ngspice, reads wrdata records and finds crossings for the post-scripts and the model and
+  budget benches.
 - `signoff/` the configurations (notad2.toml of kind models, integ1.toml of kind analog for the
   drawn integ1), the locked limits (an unchanged copy), and the pending list. `sim/crossings.toml`
   holds the crossing corners, outside CI.
