@@ -19,6 +19,7 @@ BENCHES := ota_dc stab settle startup mod_dc
 RUNS ?= build/signoff/notad2
 DATASHEET_FLAGS ?=
 BLOCK_BENCHES := clkgen comp daclogic outinv
+MODEL_BENCHES := model agreement
 
 # CORNER and TEMP pick a locked corner (signoff/notad2.limits.toml) or a corner of sim/crossings.toml.
 # Elsewhere `make sim` starts from the nearest locked corner and moves its temperature and supply
@@ -105,15 +106,20 @@ budget:
 decim:
 	signoff sim $(CONFIG) decim_tb decim_reset decim_flow
 
-# The model bench at one corner, as for `make sim`: characterisation, agreement with the extracted
-# integ1, spectra on Verilator. Its records (parameters, spectrum, level sweep) go to build/model.
+# The model and agreement benches at one corner, side by side, as for `make sim`. The model
+# bench's records (parameters, spectrum, level sweep) and the agreement bench's agreement.csv go
+# to build/model.
 model: cells layout
 	@if [ -z "$(BASE)" ]; then echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP)"; exit 2; fi
 	@mkdir -p build/model
-	set -o pipefail; signoff sim $(SIM_CONFIG) model --corner $(BASE) $(AT) | tee build/model/$(BASE).txt
-	@run=$$(ls -d build/signoff/$(basename $(notdir $(SIM_CONFIG))).sim.model/spec/model/*/ | head -1); \
-	  for f in model.par spectrum.csv levels.csv agreement.csv; do \
-	    test -s $$run/$$f || { echo "model: no $$f in $$run"; exit 1; }; cp $$run/$$f build/model/; done; \
+	@pids=(); for b in $(MODEL_BENCHES); do \
+	  signoff sim $(SIM_CONFIG) $$b --corner $(BASE) $(AT) >build/model/$(BASE).$$b.txt 2>&1 & pids+=($$!); done; \
+	  rc=0; for p in $${pids[@]}; do wait $$p || rc=1; done; \
+	  for b in $(MODEL_BENCHES); do echo "== $$b"; cat build/model/$(BASE).$$b.txt; done; exit $$rc
+	@sim=build/signoff/$(basename $(notdir $(SIM_CONFIG))).sim; \
+	  copy() { run=$$(ls -d $$sim.$$1/spec/$$1/*/ | head -1); shift; \
+	    for f in "$$@"; do test -s "$$run/$$f" || { echo "model: no $$f in $$run"; exit 1; }; cp $$run/$$f build/model/; done; }; \
+	  copy model model.par spectrum.csv levels.csv; copy agreement agreement.csv; \
 	  echo "records in build/model: model.par spectrum.csv levels.csv agreement.csv"
 
 # The datasheet and its plots from the last `signoff run` (or `signoff sim` folders in RUNS).

@@ -1,5 +1,8 @@
-"""The model bench: characterise the blocks at signoff's corner, fit the model, compare it with the
-extracted integ1 over 200 cycles and take the long spectra on Verilator."""
+"""The model bench: characterise clkgen, comp, ota1, ota2 and the extracted integ1 at signoff's
+corner, fit the model on integ1's 31-cycle step record and take the long spectra on Verilator.
+It prints sndr_db, hd3_dbc and dr_db. The agreement bench (model/agreement.py) characterises and
+fits in the same way on its own, over the whole 231-cycle record, and compares the model with
+integ1. This module holds what both benches share."""
 import os
 import pathlib
 import subprocess
@@ -20,14 +23,12 @@ K_BOLTZMANN = 1.380649e-23
 OSR = 128
 VREF = 1.0
 
-# Records of the integ deck (cycles)
+# Records of the integ decks (cycles)
 WARMUP = 10
 STEPS = [0.3, -0.3, 0.6, -0.6, 1.0, -1.0, 1.5, -1.5, 2.0, -2.0]
-AGREE_START = WARMUP + 2 * len(STEPS)
-AGREE_CYCLES = 200
-CYCLES = AGREE_START + AGREE_CYCLES + 1
-AGREE_AMPLITUDE = 0.7071   # -3 dBFS, one period over the record
-HOLD = 1e-6                # p2 of each step cycle held this much longer, for the settled value
+STEPS_END = WARMUP + 2 * len(STEPS)   # first cycle after the steps
+STEP_CYCLES = STEPS_END + 1           # integ_steps.sp, 1 to sample the last
+HOLD = 1e-6                           # p2 of each step cycle held this much longer, for the settled value
 
 # OTA input capacitance: the bound that the settling budget allows (ota1), half of it for ota2
 CIN1 = 0.7e-12
@@ -293,11 +294,11 @@ def linear_fit(v1, u, bits, cycles):
     return a_in, a_ref, c / a_ref, leak
 
 
-def record_inputs():
-    """u and the DAC bit of every cycle of the integ deck except the agreement's bits."""
-    u = np.zeros(CYCLES)
-    bits = np.zeros(CYCLES, dtype=int)
-    held = np.zeros(CYCLES, dtype=bool)
+def record_inputs(cycles):
+    """u, the DAC bit and the held p2 of every cycle of an integ deck: the steps, then zeros."""
+    u = np.zeros(cycles)
+    bits = np.zeros(cycles, dtype=int)
+    held = np.zeros(cycles, dtype=bool)
     bits[:WARMUP] = [1 - (n % 2) for n in range(WARMUP)]
     step_cycles = []
     for k, delta in enumerate(STEPS):
@@ -310,20 +311,78 @@ def record_inputs():
         # a zero step: u equal to the fed-back reference
         u[n + 1] = VREF if k % 2 else -VREF
         bits[n + 1] = 1 if k % 2 else 0
-    n = np.arange(AGREE_CYCLES + 1)
-    u[AGREE_START:] = AGREE_AMPLITUDE * np.sin(2 * np.pi * n / AGREE_CYCLES)
     return u, bits, held, step_cycles
 
 
-def sampled(work, vdd):
+def sampled(work, vdd, cycles):
+    """v1 and integ1's output common mode less vcmo at each p1 fall, and the waves of the steps."""
     t, (v1, cm, p1, p2) = spice.record(work / "integ.dat", 4)
     falls = spice.crossings(t, p1, vdd / 2, False)
-    if len(falls) < CYCLES:
-        raise BenchError(f"integ: {len(falls)} p1 falls, expected {CYCLES}")
-    falls = falls[:CYCLES]
-    # A held p2 moves the output common mode for a few cycles, so it is judged on the record.
-    cm_error = float(np.max(np.abs(np.interp(falls[AGREE_START:], t, cm))))
-    return np.interp(falls, t, v1), (t, v1, p2), cm_error
+    if len(falls) < cycles:
+        raise BenchError(f"integ: {len(falls)} p1 falls, expected {cycles}")
+    falls = falls[:cycles]
+    return np.interp(falls, t, v1), np.interp(falls, t, cm), (t, v1, p2)
+
+
+# CHARACTERISATION AND FIT
+def characterise_blocks(work, corner, coefficients, comparator=True):
+    """clkgen's phase edges, the comparator's offset (None without the comp deck), the OTAs' gain
+    tables, ota1's closed-loop band and the noise terms, from the block decks at this corner."""
+    vdd = corner["vdd"]
+    spice.run(work, [DECKS / "clkgen.sp"], ["clkgen.dat"])
+    comp_offset = None
+    if comparator:
+        spice.run(work, [DECKS / "comp.sp"], ["comp.dat"])
+        comp_offset = comparator_offset(work, vdd)
+    log = spice.run(work, [DECKS / "ota.sp"], ["ota_dc.dat", "ota_ac.dat", "ota_noise.dat"])[0]
+    edges = phase_edges(work, vdd)
+    cmerr = [float(x) for line in log.splitlines() if line.startswith("cmerr") for x in line.split()[1:]]
+    if len(cmerr) != 2 or max(cmerr) > 0.01:
+        raise BenchError(f"ota sweep: output common mode off by {cmerr} V")
+    _, (vod1, vid1, vod2, vid2) = spice.record(work / "ota_dc.dat", 4)
+    grid1, gains1, a01 = gain_table(vod1, vid1)
+    grid2, gains2, a02 = gain_table(vod2, vid2)
+    f_ac, (magnitude,) = spice.record(work / "ota_ac.dat", 1)
+    beta = coefficients["ci1"] / (coefficients["ci1"] + coefficients["cs1"] + CIN1)
+    f_cl = beta * unity_gain_frequency(f_ac, magnitude)
+    return {"edges": edges, "comp_offset": comp_offset, "gain1": (grid1, gains1), "a01": a01,
+            "gain2": (grid2, gains2), "a02": a02, "f_cl": f_cl,
+            "noise": noise_terms(work, corner["temp"], coefficients, f_cl)}
+
+
+def fit(work, corner, coefficients, blocks, record, deck):
+    """The integ deck over the record (u, bits, held, step cycles), then the model's parameters
+    without noise. Returns them with v1 and the output common mode sampled every cycle and the
+    fitted terms that the model leaves out."""
+    u, bits, held, step_cycles = record
+    vdd = corner["vdd"]
+    bases = stimulus(blocks["edges"], u, bits, held, vdd, work / "drive.txt")
+    spice.run(work, [deck], ["integ.dat"])
+    v1, cm, waves = sampled(work, vdd, len(u))
+    load1 = (coefficients["cs1"] + CIN1) / coefficients["ci1"]
+    load2 = (coefficients["cs2"] + coefficients["cd2"] + CIN2) / coefficients["ci2"]
+    deltas, g = settling_errors(*waves, vdd, bases, step_cycles, coefficients["a1"])
+    a_in, a_ref, vos, leak = linear_fit(v1, u, bits, range(4, STEPS_END))
+    comp_offset = 0.0 if blocks["comp_offset"] is None else blocks["comp_offset"]
+    p = dict(ideal_parameters(coefficients), load1=load1, load2=load2, leak1=-leak - load1 / blocks["a01"],
+             vos=vos, comp_offset=comp_offset, gain1=blocks["gain1"], gain2=blocks["gain2"], settle=(deltas, g))
+    return p, v1, cm, {"a_in": a_in, "a_ref": a_ref, "leak": leak}
+
+
+def fit_info(coefficients, blocks, p, terms):
+    """The info lines of the fit, the same in both benches."""
+    deltas, g = p["settle"]
+    offset = blocks["comp_offset"]
+    comparator = "not simulated" if offset is None else f"{1e3 * offset:.3f} mV"
+    return [
+        f"info: a1 {coefficients['a1']:.5f}, a2 {coefficients['a2']:.5f}, b2 {coefficients['b2']:.5f} "
+        f"(netlists); A1(0) {blocks['a01']:.4g}, A2(0) {blocks['a02']:.4g}; closed-loop band "
+        f"{blocks['f_cl'] / 1e6:.1f} MHz; vos {1e3 * p['vos']:.3f} mV; comparator offset {comparator}",
+        f"info: integ1 over the step cycles (fit, not in the model): reference transfer "
+        f"{terms['a_ref'] / coefficients['a1']:.5f} a1, input transfer {terms['a_in'] / terms['a_ref']:.5f} "
+        f"of it; leak {-terms['leak']:.2e} a cycle, {p['leak1']:.2e} of it beyond the finite gain (in the model)",
+        "info: g(delta) " + ", ".join(f"{d:+.2f} V {x:.5f}" for d, x in zip(deltas, g)),
+    ]
 
 
 # SPECTRA
@@ -363,76 +422,25 @@ def spectra(binary, work, p):
 def main():
     corner = environment()
     work = pathlib.Path(corner["dir"])
-    vdd = corner["vdd"]
     coefficients = netcaps.coefficients()
-
-    # blocks at this corner
-    spice.run(work, [DECKS / "clkgen.sp"], ["clkgen.dat"])
-    spice.run(work, [DECKS / "comp.sp"], ["comp.dat"])
-    log = spice.run(work, [DECKS / "ota.sp"], ["ota_dc.dat", "ota_ac.dat", "ota_noise.dat"])[0]
-    edges = phase_edges(work, vdd)
-    comp_offset = comparator_offset(work, vdd)
-    cmerr = [float(x) for line in log.splitlines() if line.startswith("cmerr") for x in line.split()[1:]]
-    if len(cmerr) != 2 or max(cmerr) > 0.01:
-        raise BenchError(f"ota sweep: output common mode off by {cmerr} V")
-    _, (vod1, vid1, vod2, vid2) = spice.record(work / "ota_dc.dat", 4)
-    grid1, gains1, a01 = gain_table(vod1, vid1)
-    grid2, gains2, a02 = gain_table(vod2, vid2)
-    f_ac, (magnitude,) = spice.record(work / "ota_ac.dat", 1)
-    beta = coefficients["ci1"] / (coefficients["ci1"] + coefficients["cs1"] + CIN1)
-    f_cl = beta * unity_gain_frequency(f_ac, magnitude)
-    noise = noise_terms(work, corner["temp"], coefficients, f_cl)
-
-    # the recorded bits from an ideal model run, then the transistors over the same record
-    binary = build_model(work)
-    ideal = ideal_parameters(coefficients)
-    u, bits, held, step_cycles = record_inputs()
-    free_bits, _, _ = run_model(binary, work, "bits", ideal, u[AGREE_START:])
-    bits[AGREE_START:] = free_bits
-    bases = stimulus(edges, u, bits, held, vdd, work / "drive.txt")
-    spice.run(work, [DECKS / "integ.sp"], ["integ.dat"])
-    v1, waves, cm_error = sampled(work, vdd)
-
-    # fit
-    load1 = (coefficients["cs1"] + CIN1) / coefficients["ci1"]
-    load2 = (coefficients["cs2"] + coefficients["cd2"] + CIN2) / coefficients["ci2"]
-    deltas, g = settling_errors(*waves, vdd, bases, step_cycles, coefficients["a1"])
-    a_in, a_ref, vos, leak = linear_fit(v1, u, bits, range(4, AGREE_START))
-    p = dict(ideal, load1=load1, load2=load2, leak1=-leak - load1 / a01, vos=vos, comp_offset=comp_offset,
-             gain1=(grid1, gains1), gain2=(grid2, gains2), settle=(deltas, g))
-
-    # agreement, noise left out as the transistors make none in a transient
-    _, v1_model, _ = run_model(binary, work, "agree", p, u[AGREE_START:], bits[AGREE_START:],
-                               v1_start=v1[AGREE_START])
-    reference = v1[AGREE_START + 1:AGREE_START + 1 + AGREE_CYCLES]
-    model = v1_model[1:AGREE_CYCLES + 1]
-    agree_pct = 100 * np.sqrt(np.mean((model - reference) ** 2)) / np.sqrt(np.mean(reference ** 2))
-    np.savetxt(work / "agreement.csv", np.column_stack([np.arange(AGREE_CYCLES), reference, model]),
-               fmt="%.6e", delimiter=",", header="cycle,v1_transistors_v,v1_model_v", comments="")
+    blocks = characterise_blocks(work, corner, coefficients)
+    p, _, _, terms = fit(work, corner, coefficients, blocks, record_inputs(STEP_CYCLES),
+                         DECKS / "integ_steps.sp")
 
     # spectra with the estimated noise
+    binary = build_model(work)
+    noise = blocks["noise"]
     p["sigma"] = float(np.sqrt(sum(noise.values())))
     results, dr_db = spectra(binary, work, p)
     write_parameters(work / "model.par", p)
 
-    # the agreement is printed only while integ1 holds its output common mode over the record
-    if cm_error <= 0.05:
-        print(f"agree_pct = {agree_pct:.4g}")
-    else:
-        print(f"info: no agree_pct: integ1's output common mode was {cm_error:.3f} V from vcmo over the record")
     print(f"sndr_db = {results[-3]['sndr_db']:.4g}")
     print(f"hd3_dbc = {results[-3]['hd3_dbc']:.4g}")
     print(f"dr_db = {dr_db:.4g}")
     print("info: model figures take their noise as an estimate from .noise and kT/C; noise in the "
           "band, input-referred: " + ", ".join(f"{name} {1e6 * np.sqrt(v / OSR):.2f} uV"
                                              for name, v in noise.items()))
-    print(f"info: a1 {coefficients['a1']:.5f}, a2 {coefficients['a2']:.5f}, b2 {coefficients['b2']:.5f} "
-          f"(netlists); A1(0) {a01:.4g}, A2(0) {a02:.4g}; closed-loop band {f_cl / 1e6:.1f} MHz; "
-          f"vos {1e3 * vos:.3f} mV; comparator offset {1e3 * comp_offset:.3f} mV")
-    print(f"info: integ1 over the step cycles (fit, not in the model): reference transfer "
-          f"{a_ref / coefficients['a1']:.5f} a1, input transfer {a_in / a_ref:.5f} of it; leak {-leak:.2e} "
-          f"a cycle, {p['leak1']:.2e} of it beyond the finite gain (in the model)")
-    print("info: g(delta) " + ", ".join(f"{d:+.2f} V {x:.5f}" for d, x in zip(deltas, g)))
+    print("\n".join(fit_info(coefficients, blocks, p, terms)))
     print(f"info: |v1| max {results[-3]['v1_max']:.3f} V, |v2| max {results[-3]['v2_max']:.3f} V at -3 dBFS")
 
 

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import agreement     # noqa: E402
 import characterise  # noqa: E402
 import netcaps       # noqa: E402
 import spectrum      # noqa: E402
@@ -115,12 +116,48 @@ def test_settling_error_of_a_known_step():
     assert g[0] == pytest.approx(1 - 1e-3, abs=2e-5)
 
 
-def test_bench_fails_without_signoff_variables():
+@pytest.mark.parametrize("script", ["characterise.py", "agreement.py"])
+def test_bench_fails_without_signoff_variables(script):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py")], env=env,
+    result = subprocess.run([sys.executable, str(ROOT / "model" / script)], env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "not set" in result.stderr
+
+
+# THE TWO INTEG DECKS
+def deck_lines(name):
+    lines = (ROOT / "model" / "decks" / name).read_text().splitlines()
+    return [line for line in lines[1:] if line.strip() and not line.startswith("*")]
+
+
+def test_integ_decks_differ_only_in_their_stop_time():
+    steps, agree = deck_lines("integ_steps.sp"), deck_lines("integ_agree.sp")
+    assert len(steps) == len(agree)
+    differ = [(a, b) for a, b in zip(steps, agree) if a != b]
+    assert len(differ) == 1 and all(line.startswith("tran ") for line in differ[0])
+
+
+def test_integ_decks_stop_alike_after_their_last_cycle():
+    """Each stops the same time after the start of its last cycle, so the step cycles match."""
+    def stop(name):
+        tran = next(line for line in deck_lines(name) if line.startswith("tran "))
+        return float(tran.split()[2].rstrip("u")) * 1e-6
+
+    def last_start(cycles):
+        held = characterise.record_inputs(cycles)[2]
+        return characterise.START + (cycles - 1) * characterise.T + held.sum() * characterise.HOLD
+
+    assert stop("integ_steps.sp") - last_start(characterise.STEP_CYCLES) == pytest.approx(
+        stop("integ_agree.sp") - last_start(agreement.CYCLES), abs=1e-12)
+
+
+def test_step_record_is_the_start_of_the_agreement_record():
+    short = characterise.record_inputs(characterise.STEP_CYCLES)
+    long = characterise.record_inputs(agreement.CYCLES)
+    for a, b in zip(short[:3], long[:3]):
+        assert np.array_equal(a, b[:characterise.STEP_CYCLES])
+    assert short[3] == long[3]
 
 
 # THE MODEL ON VERILATOR

@@ -1,8 +1,3 @@
-* integ1 and its integ2 load from bench sources: steps at several delta, then the agreement record
-* One table (drive.txt, written for the run) holds every source: the input pair, the four DAC
-* controls and the eight phases, the latter at clkgen's measured timing with its edges.
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
 .include $ROOT/netlist/cmfb.spice
 .include $ROOT/netlist/integ2.spice
 vdd vdda 0 {vdd}
@@ -16,6 +11,8 @@ crefp refp 0 100p
 vrefn refn0 0 {vdd/2-0.5}
 rrefn refn0 refn 10
 crefn refn 0 100p
+* input pair, DAC controls and phases from one table (drive.txt, written for the run), the
+* phases at the edges that clkgen gave at this corner
 adrive [%v(ip0) %v(in0) %v(rp0) %v(rpb0) %v(rn0) %v(rnb0) %v(p10) %v(p1b0) %v(p1d0) %v(p1db0)
 + %v(p20) %v(p2b0) %v(p2d0) %v(p2db0)] drive
 .model drive filesource (file="drive.txt" amploffset=[0 0 0 0 0 0 0 0 0 0 0 0 0 0]
@@ -51,13 +48,3 @@ cl2n v2n 0 50f
 
 .options method=trap reltol=1e-4 klu
 .save v(v1p) v(v1n) v(vcmo) v(p1) v(p2)
-.control
-set num_threads=1
-* 231 cycles (10 to settle, 20 of steps with p2 held 1 us in ten of them, 200 of the agreement
-* record, 1 to sample the last)
-tran 0.1n 55.2u 0 1n
-let v1 = v(v1p) - v(v1n)
-let cm1 = (v(v1p) + v(v1n))/2 - v(vcmo)
-wrdata integ.dat v1 cm1 v(p1) v(p2)
-.endc
-.end

@@ -75,11 +75,16 @@ doc/datasheet.md was written from the same folder. The whole CI ran again on a c
 commit 6b26aca, which adds these documents, with the same verdicts and an identical
 spec/values.csv (CI time 5722 s; its spec check took 3805 s against 3082 s, on the same figures).
 
-The model rows come from the model bench: it characterises clkgen, comp, ota1 and ota2
-(schematic) and the extracted integ1 loaded by integ2 at each corner, and the model's noise is an
-estimate from .noise and kT/C (doc/design-notes.md, The model). The decimator's bench and reset
-test run the RTL in Icarus, and its flow rows come from the routed decimator of the stock
-OpenROAD flow, timed by OpenSTA at its slow and fast Liberty corners with a 5 % derate.
+The model rows come from two command benches, and each characterises the blocks at its corner
+and fits the model on its own. The model bench (sndr, hd3, dr) simulates clkgen, comp, ota1 and
+ota2 (schematic) and the extracted integ1 loaded by integ2 over a 31-cycle record of steps, then
+takes the spectra on Verilator. The model's noise is an estimate from .noise and kT/C. The
+agreement bench (agreement) simulates the same blocks less comp over the whole 231-cycle record
+and compares the model with integ1 over its last 200 cycles (design notes, The model). In the run
+above both were one bench, `model`, so the agreement row read model.agree_pct, and it reads
+agreement.agree_pct since the split. The decimator's bench and reset test run the RTL in Icarus,
+and its flow rows come from the routed decimator of the stock OpenROAD flow, timed by OpenSTA at
+its slow and fast Liberty corners with a 5 % derate.
 
 The project's own rows were met in the same run: the leaf-cell timing rows at all four corners
 (the closest, clk_gap12, at 2.30 ns against 2 ns at ff_cold); ota1_class_ab, the class AB
@@ -148,11 +153,10 @@ run folder or a record that it needs is missing. `RUNS="folder ..."` reads `sign
 folders instead, and `DATASHEET_FLAGS=--no-model` leaves out the model's two plots and says
 so in the datasheet. The committed datasheet was made that way from the `signoff sim` runs of
 ota_ab, ota_dc and settle at tt, because no whole run and no model records were at hand.
-`make model` runs the model bench at one corner (CORNER, TEMP and VDD as for `make sim`): it
-characterises clkgen, comp, ota1, ota2 and the extracted integ1 at that corner, compares the
-model with integ1 over 200 cycles, takes the spectra on Verilator, prints the model's figures
-and copies its records (parameters, spectrum, level sweep, agreement) to build/model
-(doc/design-notes.md, The model). Its noise is an estimate from .noise and kT/C.
+`make model` runs the model and agreement benches side by side at one corner (CORNER, TEMP and
+VDD as for `make sim`) and prints their figures. It copies the model bench's records (parameters,
+spectrum, level sweep) and the agreement bench's agreement.csv to build/model (design notes, The
+model).
 
 ## Files
 
@@ -171,10 +175,10 @@ and copies its records (parameters, spectrum, level sweep, agreement) to build/m
 - `signoff/` the configurations (notad2.toml of kind models, integ1.toml of kind analog for the
   drawn integ1), the locked limits (an unchanged copy), and the pending list. `sim/crossings.toml`
   holds the crossing corners, outside CI.
-- `model/` the real-number SystemVerilog model (modulator.sv, model_tb.sv), its bench
-  (characterise.py, with the decks in model/decks/), the spectra (spectrum.py), the capacitor
-  ratios read from the netlists (netcaps.py) and the model bitstream for the decimator's bench
-  (bitstream.py).
+- `model/` the real-number SystemVerilog model (modulator.sv, model_tb.sv), its benches
+  (characterise.py for the spectra, agreement.py for the agreement with integ1, with the decks in
+  model/decks/), the spectra (spectrum.py), the capacitor ratios read from the netlists
+  (netcaps.py) and the model bitstream for the decimator's bench (bitstream.py).
 - `budget/` the error budget (budget.py), its command bench (bench.py) and the bench's decks.
 - `decim/decim.sv` the sinc3 decimator, `decim/tb/` its Icarus bench and reset test; `flow/` its
   stock OpenROAD flow (config.mk, constraint.sdc, run.sh) and the OpenSTA script that times the

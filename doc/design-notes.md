@@ -314,22 +314,28 @@ budget's 0.7 pF bound (half of it for ota2). A(v) is the ratio of output to inpu
 sweep. g(delta) and leak1 come from integ1's steps. e is seeded Gaussian noise whose variance is
 an estimate from .noise and kT/C (below).
 
-The bench (model/characterise.py, the command bench `model`) runs these decks at signoff's
-corner, each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+Two command benches run these decks at signoff's corner, each through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and each fits the model on its own, because benches share no results. The
+model bench (model/characterise.py) takes the step record and the spectra. The agreement bench
+(model/agreement.py) takes the whole record and compares the model with integ1. It forces the
+recorded bits, so the comparator's offset has no bearing there and it does not run comp.sp.
 
-| deck | circuit | gives |
-|---|---|---|
-| model/decks/clkgen.sp | clkgen, 0.5 pF a phase | the eight phases' edges (10 and 90 % points) |
-| model/decks/comp.sp | comp, a slow differential ramp | the comparator's offset |
-| model/decks/ota.sp | ota1 and ota2 in a unity-gain DC servo | A1(v), A2(v), ota1's open-loop AC and .noise |
-| model/decks/integ.sp | extracted integ1 loaded by integ2 (schematic), 231 cycles | steps and the agreement record |
+| deck | circuit | gives | bench |
+|---|---|---|---|
+| model/decks/clkgen.sp | clkgen, 0.5 pF a phase | the eight phases' edges (10 and 90 % points) | both |
+| model/decks/comp.sp | comp, a slow differential ramp | the comparator's offset | model |
+| model/decks/ota.sp | ota1 and ota2 in a unity-gain DC servo | A1(v), A2(v), ota1's open-loop AC and .noise | both |
+| model/decks/integ_steps.sp | extracted integ1 loaded by integ2 (schematic), 31 cycles | the steps | model |
+| model/decks/integ_agree.sp | the same, 231 cycles | the steps and the agreement record | agreement |
 
-integ.sp takes every source from one filesource table (model/characterise.py writes the data):
+The two integ decks include the same circuit (model/decks/integ_bench.spice) and differ only in
+their stop time. They take every source from one filesource table (the bench writes the data):
 the input pair through 100 ohm, the four DAC controls through 200 ohm and the eight phases
-through 50 ohm, at the edges that clkgen gave at this corner. After 10 cycles to settle it takes
+through 50 ohm, at the edges that clkgen gave at this corner. After 10 cycles to settle they take
 ten steps (delta of +-0.3, +-0.6, +-1.0, +-1.5 and +-2.0 V), each with p2 held 1 us longer for
-the settled value and followed by a zero step, then 200 cycles of a -3 dBFS sine (one period)
-with the bits of an ideal-model run on the same input. g(delta) is one less the error 85 ns into
+the settled value and followed by a zero step. The short record ends one cycle later, and the
+long one goes on with 200 cycles of a -3 dBFS sine (one period) with the bits of an ideal-model
+run on the same input. Up to the last sample of the short record both tables are the same line for line. g(delta) is one less the error 85 ns into
 p2 against the settled value, as a share of a1 delta (design review, case 1). vos and the leak
 come from a least-squares fit over the step cycles. The agreement compares the model, started
 from integ1's sampled v1, with integ1's v1 at every p1 fall, with the same input and bits and no
