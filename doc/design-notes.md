@@ -519,6 +519,24 @@ whole CI comes to about 450 core-minutes, against the 455 projected above. The m
 that takes about 9.5 minutes on trap at tt; the rest of the bench (clkgen, comp, ota decks,
 Verilator build and thirteen 2^17-cycle spectra) takes about 2 minutes.
 
+**The model bench split (architecture, Phase 2, step 1).** The model bench now simulates the
+31-cycle step record alone, and the agreement bench runs the 231-cycle record with a fit of its
+own. Both ran at tt through `make model` on commit 443b789 while another signoff run kept the
+other cores busy (load average about 7.5 on 8 cores). The times are from the run folders' file
+times, and the CPU time was summed over each bench's processes from /proc, within 5 s of what the
+shell's `time` gave for both together.
+
+| bench | wall | CPU | of which the integ deck |
+|---|---|---|---|
+| model (steps and spectra) | 173 s | 171 s | 103 s |
+| agreement | 699 s | 699 s | 647 s |
+| the unsplit model bench of d25c12d (an earlier run, partly beside the budget bench and the first split pair) | 755 s | | 684 s |
+
+The split's figures at tt equal the unsplit bench's: sndr_db 80.88, hd3_dbc -102, dr_db 85.44
+and agree_pct 1.557. The model's parameters are the same to their ten printed digits, because
+the 31-cycle transient is the same point for point as the first 31 cycles of the long one. The
+planted fault model_cd2_tenfold now reruns the model bench alone.
+
 **Two cores.** The locked rows fix the eight 320-cycle mod_dc runs (four corners, four mismatch
 seeds). At 29 min each they alone need 116 minutes on 2 cores, and the whole CI would need about
 450 / 2 = 225 minutes there. To keep it within 120 minutes, a mod_dc run would have to take
