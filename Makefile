@@ -85,9 +85,15 @@ pytest:
 	$(PY) -m pytest -q tests
 
 # signoff run on every configuration in signoff/ (the locked limits file is included, not run).
+# The other configurations (integ1's) run on two cores beside notad2's, whose long runs set the time.
+OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 signoff: cells layout
-	@rc=0; for cfg in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$cfg || rc=1; done; exit $$rc
+	@mkdir -p build
+	@rc=0; pids=(); for cfg in $(OTHER_CONFIGS); do \
+	  signoff run $$cfg -j 2 >build/$$(basename $$cfg .toml).signoff.txt 2>&1 & pids+=($$!); done; \
+	  signoff run $(CONFIG) || rc=1; \
+	  for p in $${pids[@]}; do wait $$p || rc=1; done; \
+	  for cfg in $(OTHER_CONFIGS); do cat build/$$(basename $$cfg .toml).signoff.txt; done; exit $$rc
 
 # integ1 drawn by one Magic script on the kit's generators; the layer fix adds what Magic leaves off rhigh.
 # Its extraction for simulation, with parallel transistors merged, is what the benches run.
