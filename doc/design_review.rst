@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice: once before any circuit existed (R1 to R9), and again after the
-first landing, against the netlists, benches and CI run and against the plan for the layout and
-the model (R10 to R21). Case 1 came from a later reading of the plan. Each row gives the failing
+The plan was reviewed before any circuit existed (R1 to R9), again after the first landing,
+against the netlists, benches and CI run and against the plan for the layout and the model (R10 to
+R21), and for the cost of simulating the design (Q1 to Q5), with two findings on the landing
+before it (R23, R24). Case 1 came from a later reading of the plan. The chopper's round (P1 to P5)
+belongs to the chopper, which has not landed. Each row gives the failing
 case, its severity, the fix or the reason for none, and the run or test that covers it. Figures
 name their bench and corner, and whether the integrator was the schematic or the extraction.
 Severity is high where a binding row or the sign-off could not hold, medium where a figure or the
@@ -172,6 +174,27 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - The drawn cell is integ1 with its loop-break pins (oap, oan, rf, rfb, sp, sn, vcmfb);
        the levels above join them in their instance lines.
      - area printed by signoff/integ1.toml.
+   * - R23
+     - The README gave clkgen and daclogic 0.32 mW, the leaf-cell benches' figure with 0.5 pF on
+       every phase output (about four times the load in the circuit), and said that the committed
+       datasheet was made with --no-model from `signoff sim` runs, while the datasheet said that
+       it came from a whole run and held the model's plots.
+     - low
+     - The README and the timing notes give the budget's in-circuit split (clkgen 0.117 mW and
+       daclogic 0.017 mW of 0.669 mW at tt), held against the whole-circuit run by budget_power,
+       and say what the leaf-cell figure is. The datasheet is written from the CI run that the
+       README names, with the model's plots.
+     - README, Results and Running it; the timing notes, Power; the datasheet's first paragraph.
+   * - R24
+     - Four scripts ran ngspice and read its wrdata records with helpers of their own.
+     - low
+     - benches/spice.py holds the runner, the wrdata reader and the crossing finder;
+       model/characterise.py, model/agreement.py, budget/bench.py, benches/mod_dc.py and
+       benches/startup.py import it.
+     - tests/test_spice.py. At tt before and after (signoff's extraction): the model bench's
+       records (model.par, spectrum.csv, levels.csv) and agreement.csv byte-identical, the
+       budget's printed figures and records identical, and the old and new post-scripts of
+       mod_dc and startup printed the same on the same records.
    * - Case 1
      - g(delta) fitted on one 1.0 V step, while integ1 takes steps up to 1.7 V at -3 dBFS; a
        class AB stage that slews more slowly above 1.0 V would move HD3 from -91 to -73 dBc.
@@ -182,3 +205,51 @@ CI time would drift out of its budget, and low where only a bench or a document 
      - The model bench steps the extracted integ1 at +-0.3, +-0.6, +-1.0, +-1.5 and +-2.0 V at
        each corner, p2 held for the settled value, and interpolates g(delta): at least 0.99969
        (ss_hot). HD3 -101.7 to -104.7 dBc over the four corners.
+   * - Q1
+     - The merged extraction's speed-up was overstated: 1.43 times from one set of runs, where
+       the count of device evaluations bounds it at 1.31, and the CI table claimed about 315
+       core-minutes.
+     - medium
+     - Timed 40-cycle cuts of mod_dc in repeats (CPU time) at tt and ss_cold, and every bench
+       projected from its own device ratio before the whole run.
+     - Design notes, Run time: six pairs of cuts, 1.27 to 1.40 times (1.32 on average); the
+       projection about 320 core-minutes; the CI run of commit 1e36565 took 2823 s on 8
+       cores and about 338 core-minutes (mod_dc 1.16 times faster than before, the cuts 1.32).
+   * - Q2
+     - A merged extraction can change the transistors that it stands for: w summed into one
+       device, or m=N with the first finger's junctions, moved v1 and v2 by up to 0.9 mV and
+       8 mV within 24 cycles.
+     - high
+     - tools/merge_extraction.py keeps each finger's w and l with m=N and sums each diffusion
+       net's own junction area and perimeter. A shorted dummy's area is split over both of its
+       sides, because the kit reads as=0 as "compute the junctions from w" (signoff's extraction
+       gave three dummies on vcmfb the kit's estimate that way). A zero junction on any other
+       transistor fails the build.
+     - tests/test_merge_extraction.py. 40-cycle cut of mod_dc, merged against signoff's
+       extraction, v1 and v2 sampled before each CLK rise, cycles 5 to 39: 17.9 uV and 0.185 mV
+       at tt, 16.0 uV and 0.165 mV at ss_cold, the same bits; with the dummies read alike
+       9.4 uV and 0.037 mV, 7.3 uV and 0.068 mV, against 4.2 uV and 0.015 mV for a reversed
+       device order (design notes, The drawn integ1, 4). Device counts by block there.
+   * - Q3
+     - Step 2's CI budget leaned on a clkgen saving that is not there: the six clusters of
+       points a cycle are the sequence that the clk_delay and clk_gap rows ask for.
+     - medium
+     - The chopper's edges fall inside the existing clusters; step 2 is capped at 60 minutes.
+     - Open until step 2 (the chopper): its timed 40-cycle cut of the chopped schematic at tt
+       and ss_cold, in points a cycle, and its CI time. Not run in this step.
+   * - Q4
+     - Step 3's lever (wider switch cells) was already spent by the merge; the doubled
+       capacitor array adds 56 cap_cmim that merging cannot fold.
+     - low
+     - The lever is dropped, and step 3 is budgeted from a timed cut with the 2 pF array.
+     - Open until step 3 (the noise floor): the cut with the 2 pF array. Not run in this step.
+   * - Q5
+     - `make model` copied agreement.csv from the model bench's folder, and the locked
+       agreement row reads agreement.agree_pct, so the split and the lock had to land together.
+     - medium
+     - `make model` runs both benches side by side and takes agreement.csv from the agreement
+       bench's folder. The split, the copied limits file, the README and the docstrings are one
+       commit (443b789).
+     - `make model CORNER=tt` printed the split benches' figures (sndr_db 80.88, hd3_dbc -102,
+       dr_db 85.44, agree_pct 1.557 on signoff's extraction) and copied the four records; the
+       lock check passed in the CI run of commit 1e36565.

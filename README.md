@@ -28,33 +28,34 @@ The datasheet, with pins, operating conditions, these rows and the main curves, 
 
 Every row of the locked limits (signoff/notad2.limits.toml), with the figure that `signoff run`
 measured at each corner in the CI run named below. "extracted integ1" marks a bench whose circuit
-holds the drawn first integrator, simulated from its extraction (capacitance only), with the other
-blocks on the schematic with estimated wire loads; "schematic" marks a bench with no drawn block
-in it. signoff's own report of notad2.toml labels every figure "schematic", because that
-configuration is of kind models; its run folders hold the extracted integ1 (signoff/pending,
-tool-extracted-label). "model" marks the model's rows, "RTL" the decimator's bench and reset
-test, and "routed decimator" its flow. "met" and "unmet" are the sign-off's verdicts on the row,
-"reported" rows have no limit, and a stretch row is printed and gates nothing.
+holds the drawn first integrator, simulated from its extraction (capacitance only, parallel
+transistors merged), with the other blocks on the schematic with estimated wire loads;
+"schematic" marks a bench with no drawn block in it. signoff's own report of notad2.toml labels
+every figure "schematic", because that configuration is of kind models; its run folders hold the
+extracted integ1 (signoff/pending, tool-extracted-label). "model" marks the model's rows, "RTL"
+the decimator's bench and reset test, and "routed decimator" its flow. "met" and "unmet" are the
+sign-off's verdicts on the row, "reported" rows have no limit, and a stretch row is printed and
+gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|---|
-| settle | settle.err_pct | max 0.05 % | 0.005949 | 0.003355 | 0.01353 | 0.002322 | extracted integ1 | met |
+| settle | settle.err_pct | max 0.05 % | 0.005949 | 0.003361 | 0.01353 | 0.002322 | extracted integ1 | met |
 | ota1_gain | ota_dc.gain1_min_db | min 60 dB | 78.37 | 77.42 | 77.32 | 78.41 | schematic | met |
 | ota2_gain | ota_dc.gain2_min_db | min 60 dB | 76.73 | 75.43 | 75.6 | 76.62 | schematic | met |
-| power | mod_dc.power_mw | max 1 mW | 0.7012 |  |  |  | extracted integ1 | met |
+| power | mod_dc.power_mw | max 1 mW | 0.7011 |  |  |  | extracted integ1 | met |
 | function_tt | mod_dc.err_pct | max 1 %FS | 0.0484 |  |  |  | extracted integ1 | met |
 | function | mod_dc.err_pct | max 1 %FS | 0.0484 | 0.0484 | 0.0484 | 0.0363 | extracted integ1 | met |
-| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.109 to 0.3755 (4 seeds) |  |  |  | extracted integ1 | met |
-| offset | offset.vos_mv | reported mV | -5.984 to 6.597 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | extracted integ1 | reported |
+| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.0242 to 0.3634 (4 seeds) |  |  |  | extracted integ1 | met |
+| offset | offset.vos_mv | reported mV | -5.458 to 1.459 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | extracted integ1 | reported |
 | ota1_pm | stab.pm1_deg | min 60 deg | 83.95 | 84.65 | 87.12 | 81.04 | extracted integ1 | met |
 | ota2_pm | stab.pm2_deg | min 60 deg | 78.24 | 77.49 | 78.73 | 77.48 | extracted integ1 | met |
-| cmfb1_pm | stab.pmcm1_deg | min 45 deg | 86.97 | 87.1 | 89.12 | 85.42 | extracted integ1 | met |
+| cmfb1_pm | stab.pmcm1_deg | min 45 deg | 86.96 | 87.09 | 89.11 | 85.41 | extracted integ1 | met |
 | cmfb2_pm | stab.pmcm2_deg | min 45 deg | 79.82 | 78.44 | 80.01 | 79.35 | extracted integ1 | met |
 | startup | startup.settled_us | max 12.5 us | 10.85 | 10.85 | 10.85 | 10.65 | extracted integ1 | met |
-| agreement | model.agree_pct | max 3 % | 1.557 | 1.045 | 1.377 | 1.791 | model | met |
-| sndr | model.sndr_db | min 78 dB | 80.88 | 81.5 | 80.83 | 81.87 | model | met |
-| hd3 | model.hd3_dbc | max -85 dBc | -102 | -104.7 | -103.4 | -103 | model | met |
-| dr | model.dr_db | min 90 dB | 85.44 | 86.3 | 84.47 | 86.5 | model | unmet (stretch) |
+| agreement | agreement.agree_pct | max 3 % | 1.553 | 1.022 | 1.366 | 1.776 | model | met |
+| sndr | model.sndr_db | min 78 dB | 81.18 | 81.65 | 80.96 | 81.23 | model | met |
+| hd3 | model.hd3_dbc | max -85 dBc | -101.7 | -105 | -103.4 | -102.5 | model | met |
+| dr | model.dr_db | min 90 dB | 85.36 | 85.5 | 84.81 | 86.52 | model | unmet (stretch) |
 | decim_bench | decim_tb.failures | max 0 | 0 |  |  |  | RTL | met |
 | decim_checked | decim_tb.words | min 1000 | 2441 |  |  |  | RTL | met |
 | decim_reset | decim_reset.unknowns | max 0 | 0 |  |  |  | RTL | met |
@@ -65,59 +66,70 @@ test, and "routed decimator" its flow. "met" and "unmet" are the sign-off's verd
 
 Verdict of that run: PASS
 
-Run: `bash .ci/run` (with `env -i` and an empty HOME) on a clean clone at commit 8d85e3f,
-2026-12-24, on this 8-core machine: SIGNOFF PASS for signoff/integ1.toml and SIGNOFF PASS for
-signoff/notad2.toml, pytest 70 passed, CI time 5002 s (83 min), about 450 core-minutes of
-simulation (doc/design-notes.md, Run time). The commits after it change only documents, the
-pending list's reasons and tools/results_table.py (the "from" label of the decimator's rows and
-the state of a stretch row), which wrote this table from that run's build/signoff/notad2;
-doc/datasheet.md was written from the same folder. The whole CI ran again on a clean clone of
-commit 6b26aca, which adds these documents, with the same verdicts and an identical
-spec/values.csv (CI time 5722 s; its spec check took 3805 s against 3082 s, on the same figures).
+Run: `bash .ci/run` (with `env -i`, the machine's PATH and an empty HOME) on a clean clone at
+commit 1e36565, 2026-12-25, on this 8-core machine with nothing else running: SIGNOFF PASS for
+signoff/integ1.toml and SIGNOFF PASS for signoff/notad2.toml, pytest 102 passed, CI time 2823 s
+(47 min), about 338 core-minutes of simulation (design notes, Run time). The commits after it
+change only documents, the datasheet and its plots, and the pending list's reasons; this table
+was written by tools/results_table.py from that run's build/signoff/notad2, and
+doc/datasheet.md from the same folder.
+
+The benches that hold integ1 simulate the project's own extraction of the drawn cell, with
+parallel transistors merged (160 MOS to 64, every capacitance kept), written by `make layout`
+and given to both configurations through integ1's `extracted` key. Against signoff's extraction
+it changes the fourth digit of settle at ss_cold, power and cmfb1_pm, the agreement by up to
+0.023 points, and the model's sndr and dr by up to 0.64 and 0.8 dB, which is the spread of the
+model's one seeded record; the other rows print the same digits (design notes, The drawn integ1).
 
 The model rows come from two command benches, and each characterises the blocks at its corner
 and fits the model on its own. The model bench (sndr, hd3, dr) simulates clkgen, comp, ota1 and
 ota2 (schematic) and the extracted integ1 loaded by integ2 over a 31-cycle record of steps, then
 takes the spectra on Verilator. The model's noise is an estimate from .noise and kT/C. The
 agreement bench (agreement) simulates the same blocks less comp over the whole 231-cycle record
-and compares the model with integ1 over its last 200 cycles (design notes, The model). In the run
-above both were one bench, `model`, so the agreement row read model.agree_pct, and it reads
-agreement.agree_pct since the split. The decimator's bench and reset test run the RTL in Icarus,
-and its flow rows come from the routed decimator of the stock OpenROAD flow, timed by OpenSTA at
-its slow and fast Liberty corners with a 5 % derate.
+and compares the model with integ1 over its last 200 cycles (design notes, The model). The
+decimator's bench and reset test run the RTL in Icarus, and its flow rows come from the routed
+decimator of the stock OpenROAD flow, timed by OpenSTA at its slow and fast Liberty corners with a
+5 % derate.
 
 The project's own rows were met in the same run: the leaf-cell timing rows at all four corners
 (the closest, clk_gap12, at 2.30 ns against 2 ns at ff_cold); ota1_class_ab, the class AB
 output current over that of the same OTA with its coupling capacitors removed, at 1.78 to 2.11
 (limit 1.5, ss_hot lowest); and the budget's rows at tt, power 5.34 % under the simulated
-0.7065 mW (within 12 %) and integ1's time constant 9.21 % under the simulated one (within 30 %).
+0.7065 mW (within 12 %) and integ1's time constant 9.17 % under the simulated one (within 30 %).
 
 The drawn integ1 (signoff/integ1.toml, same run): zero DRC errors in the kit's KLayout deck, an
-LVS match, 193.5 um x 225.45 um (43,625 um2), and the settle row on its extraction at 0.00595,
-0.00336, 0.0135 and 0.00232 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). The layout is in
+LVS match, 193.5 um x 225.45 um (43,625 um2), and the settle row on the merged extraction at
+0.00595, 0.00336, 0.0135 and 0.00232 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). The layout is in
 doc/integ1-layout.png. All four planted faults were caught in that run:
 
 | fault | slip | caught by |
 |---|---|---|
-| layout_ci1_unstrapped (integ1.toml) | one CI1 unit's top plate left unstrapped | lvs |
+| layout_ci1_unstrapped (integ1.toml) | one CI1 unit's top plate left unstrapped | lvs (`make layout` still builds) |
 | ota2_cascode_bias_wide | ota2's cascode-bias diode drawn ten times too wide | ota2_gain (ota_dc prints no gain) |
-| model_cd2_tenfold | integ2's CD2 drawn ten times the 100 fF unit | sndr (through the model's coefficients) |
+| model_cd2_tenfold | integ2's CD2 drawn ten times the 100 fF unit | sndr, 69.03 to 70.38 dB on the model bench (4.8 min for the four corners) |
 | decim_count_off_by_one | the decimation count ends at 30 | decim_bench |
 
 Mismatch runs use signoff's fixed seeds: 1 to 4 for function_mismatch and 1 to 10 for offset.
-function_mismatch spreads from 0.109 to 0.3755 %FS over its four seeds. The offset samples
-spread from -2.13 to 4.08 mV, with a mean of 0.31 mV and 3 sigma of 6.29 mV. Its mean plus
-3 sigma (6.6 mV) is above the 5 mV line of the architecture's error budget. The locked row only
-reports it.
+The merged transistors draw their mismatch anew (one draw a merged device, at its total area), so
+these figures moved. function_mismatch spreads from 0.0242 to 0.3634 %FS over its four seeds
+(0.109 to 0.3755 before). The offset samples spread from -3.49 to -0.21 mV, with a mean of
+-2.00 mV and 3 sigma of 3.46 mV, so mean -+ 3 sigma is -5.46 to 1.46 mV (before: samples -2.13 to
+4.08 mV, mean 0.31 mV, 3 sigma 6.29 mV). Without mismatch both netlists give -0.286 mV at tt.
+Every seed now gives a negative offset; that shift of the mean (2.3 mV, about three standard
+errors) is more than the merge should cause, and its cause is not found. The locked row only
+reports the offset; the two sets of seeds are set side by side in the design notes (The drawn
+integ1, 7).
 
-Not met: the stretch row dr, at 84.47 to 86.5 dB against 90 dB. ota1's flicker noise (22.7 uV
+Not met: the stretch row dr, at 84.81 to 86.52 dB against 90 dB. ota1's flicker noise (22.7 uV
 in band at tt, estimated from .noise) is nearly four times its line in the budget, so the model's
-SNDR at -3 dBFS is 80.8 to 81.9 dB, met against 78 dB but short of the architecture's 84 dB
-estimate (doc/design-notes.md, The model). The stab bench departs from design-review R4 in two
-stated ways (signoff/pending, stab-r4-holds). CI on a 2-core machine would take about 4 hours
-(signoff/pending, ci-time-2core). The power is met at 0.7012 mW, but clkgen and daclogic draw
-about 0.32 mW against their 0.10 mW line of the architecture's power table
-(doc/notes/timing.md), which the 0.34 mW margin pays for.
+SNDR at -3 dBFS is 80.96 to 81.65 dB, met against 78 dB but short of the architecture's 84 dB
+estimate (design notes, The model). The stab bench departs from design-review R4 in two stated
+ways (signoff/pending, stab-r4-holds). CI on a 2-core machine would take about 170 minutes
+(signoff/pending, ci-time-2core). The power is met at 0.7011 mW. By the budget's split at tt
+(`make budget`, held against the whole-circuit run by budget_power), ota1 takes 0.317 mW, ota2
+0.139, bias 0.073, clkgen 0.117, daclogic 0.017 and comp 0.007 mW of 0.669 mW. The leaf-cell
+benches' 0.32 mW for clkgen and daclogic holds 0.5 pF on every phase output, about four times
+the load in the circuit, so it is no in-circuit figure (timing notes, Power).
 
 ## Running it
 
@@ -140,7 +152,10 @@ On a fresh machine:
 `.ci/run` installs what these use and runs `make test` with an empty HOME.
 
 Other verbs: `make cells` (export the leaf cells' netlists with xschem), `make layout` (draw
-integ1 with layout/integ1.tcl in Magic and write build/layout/integ1.gds), `make blocks` (the leaf
+integ1 with layout/integ1.tcl in Magic and write build/layout/integ1.gds, then extract it for
+simulation with layout/extract.tcl and merge its parallel transistors into
+build/layout/integ1_merged.spice with tools/merge_extraction.py; both configurations simulate
+that netlist through integ1's `extracted` key, and signoff still checks DRC and LVS on the GDS), `make blocks` (the leaf
 cells' own benches), `make crossings` (each block's bench at the corners where process,
 passives, temperature and supply cross, from sim/crossings.toml, outside CI; table in
 build/crossings/table.md). `make sim` also takes TEMP and VDD off the locked corners
@@ -151,8 +166,8 @@ decimator's Icarus bench, its reset test and its stock OpenROAD flow through `si
 from the last `signoff run` (build/signoff/notad2) with tools/datasheet.py, and fails when the
 run folder or a record that it needs is missing. `RUNS="folder ..."` reads `signoff sim`
 folders instead, and `DATASHEET_FLAGS=--no-model` leaves out the model's two plots and says
-so in the datasheet. The committed datasheet was made that way from the `signoff sim` runs of
-ota_ab, ota_dc and settle at tt, because no whole run and no model records were at hand.
+so in the datasheet. The committed datasheet was written from the CI run named under Results,
+with the model's plots; its first paragraph names the run folder that it read.
 `make model` runs the model and agreement benches side by side at one corner (CORNER, TEMP and
 VDD as for `make sim`) and prints their figures. It copies the model bench's records (parameters,
 spectrum, level sweep) and the agreement bench's agreement.csv to build/model (design notes, The
@@ -165,7 +180,9 @@ model).
 - `netlist/` the SPICE levels above them: cmfb, integ1 (drawn), integ2 and the top, notad2;
   integ2 and notad2 carry estimated wire loads, integ1 none (its extraction carries them).
 - `layout/integ1.tcl` the Magic script that draws integ1; `tools/fix_rhigh.py` adds the layers
-  that Magic leaves off rhigh; `tools/layout_png.py` writes doc/integ1-layout.png.
+  that Magic leaves off rhigh; `layout/extract.tcl` and `tools/merge_extraction.py` write the
+  extraction that the benches simulate (build/layout, never committed); `tools/layout_png.py`
+  writes doc/integ1-layout.png.
 - `tools/datasheet.py` writes doc/datasheet.md and its plots (`make datasheet`);
   `tools/results_table.py` writes the results table above, and the datasheet uses its readers.
 - `benches/` plain ngspice decks: ota_dc, ota_ab, stab, settle, offset, startup, mod_dc (with

@@ -246,6 +246,67 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    | tt | signoff's extraction, dummies read alike | 9.4 uV | 0.037 mV | the same 35 |
    | ss_cold | signoff's extraction, dummies read alike | 7.3 uV | 0.068 mV | the same 35 |
    | tt | (no merge: signoff's extraction against itself in reverse device order) | 4.2 uV | 0.015 mV | the same 35 |
+5. **The budget bench found no CS1 in the merged extraction.** A whole spec run on the first
+   merge (signoff run --only spec, commit 8d73024) met every locked row, but budget_power and
+   budget_tau gave no value: "no cap_cmim between tp and lp". The budget bench reads a1 from the
+   simulated integ1 by the schematic's names of CS1's plates, and Magic names an unlabelled net
+   after its position (signoff's own extraction takes the schematic's names from its LVS match).
+   Fix: net labels, not ports, for tp, tn, lp and ln on their Metal3 tracks in
+   layout/integ1.tcl. LVS still matches, the capacitance is the same 1751.8 fF, and at tt the
+   budget bench gave a1 0.16667, power 5.34 % and the time constant 9.17 % under the simulated
+   (`signoff sim`, budget, tt).
+6. **What the merged extraction moved.** Every row of the CI run of commit 1e36565 against the
+   CI run of 8d85e3f (signoff's extraction), at tt, ss_cold, ss_hot and ff_cold:
+
+   | row | 8d85e3f | 1e36565 |
+   |---|---|---|
+   | settle, % | 0.005949, 0.003355, 0.01353, 0.002322 | 0.005949, 0.003361, 0.01353, 0.002322 |
+   | power at tt, mW | 0.7012 | 0.7011 |
+   | cmfb1_pm, deg | 86.97, 87.1, 89.12, 85.42 | 86.96, 87.09, 89.11, 85.41 |
+   | agreement, % | 1.557, 1.045, 1.377, 1.791 | 1.553, 1.022, 1.366, 1.776 |
+   | sndr, dB | 80.88, 81.5, 80.83, 81.87 | 81.18, 81.65, 80.96, 81.23 |
+   | hd3, dBc | -102, -104.7, -103.4, -103 | -101.7, -105, -103.4, -102.5 |
+   | dr, dB | 85.44, 86.3, 84.47, 86.5 | 85.36, 85.5, 84.81, 86.52 |
+
+   The other rows print the same digits: ota1_gain, ota2_gain, function_tt, function (0.0484,
+   0.0484, 0.0484, 0.0363 %FS), ota1_pm, ota2_pm, cmfb2_pm, startup and the decimator's. The
+   mismatch rows draw anew (item 7). The model's sndr and dr move by up to 0.64 dB and 0.8 dB
+   while its fitted parameters hardly move, because one seeded 2^17-cycle record gives them only
+   to about half a dB: the whole spec run on the first merge (item 5) and this run fitted the
+   same parameters at ss_cold to within 1 uV of vos and 2e-6 of leak (-0.315 against -0.316 mV,
+   2.01e-4 against 1.99e-4 a cycle), and gave sndr 81.37 against 81.65 dB and dr 86.37 against
+   85.5 dB.
+7. **The mismatch seeds on the merged devices.** signoff's fixed seeds (1 to 10 for offset, 1 to
+   4 for function_mismatch) draw anew, because a merged device takes one draw where its fingers
+   took one each. A check deck with one sg13_hv_nmos at m=10 beside one at m=1 showed the kit
+   passing m into its mismatch (mult 10, delvto drawn at sigma over the root of m·w·l), and the
+   kit's dw and dl draws (3 nm, not scaled by area) taken once for the merged device, where ten
+   fingers would average them down; at these sizes that is under a tenth of the delvto term.
+   Before: signoff's extraction, `signoff sim` at tt on a worktree of d25c12d, which repeats
+   the CI run of 8d85e3f digit for digit. After: the CI run of 1e36565.
+
+   | seed | offset before, mV | offset after, mV | function_mismatch before, %FS | after, %FS |
+   |---|---|---|---|---|
+   | 1 | -0.693 | -2.658 | 0.3755 | 0.0242 |
+   | 2 | 2.074 | -0.397 | 0.2665 | 0.3634 |
+   | 3 | -2.116 | -1.943 | 0.1090 | 0.0969 |
+   | 4 | 4.084 | -1.286 | 0.2301 | 0.1575 |
+   | 5 | -0.028 | -3.416 | | |
+   | 6 | -2.128 | -3.486 | | |
+   | 7 | 0.167 | -0.213 | | |
+   | 8 | 2.421 | -2.066 | | |
+   | 9 | 1.036 | -1.593 | | |
+   | 10 | -1.754 | -2.934 | | |
+   | mean, 3 sigma | 0.307, 6.29 | -2.00, 3.46 | | |
+   | row (mean -+ 3 sigma) | -5.984 to 6.597 | -5.458 to 1.459 | 0.109 to 0.3755 | 0.0242 to 0.3634 |
+
+   Without mismatch both netlists give the same offset at tt, -0.2863 mV (the offset deck of
+   each run folder on the nominal models, ngspice run directly). Every seed of the after set is
+   negative, and the two means differ by 2.3 mV, about three standard errors of the difference
+   between two ten-seed means (0.75 mV from the two sets' sigmas). The cause is not found: the merge keeps each
+   device's area and the kit scales its draw with m, so the distribution should not change. The row
+   only reports the offset, and the chopper (the next step) moves ota1's offset out of the band;
+   a seed-by-seed look at which devices set the offset on both netlists is left open.
 
 ## The sinc3 decimator
 
@@ -576,13 +637,76 @@ shell's `time` gave for both together.
 
 The split's figures at tt equal the unsplit bench's: sndr_db 80.88, hd3_dbc -102, dr_db 85.44
 and agree_pct 1.557. The model's parameters are the same to their ten printed digits, because
-the 31-cycle transient is the same point for point as the first 31 cycles of the long one. The
-planted fault model_cd2_tenfold now reruns the model bench alone.
+the 31-cycle transient is the same point for point as the first 31 cycles of the long one. These runs simulated signoff's
+extraction of integ1, before the merged one below. The
+planted fault model_cd2_tenfold now reruns the model bench alone. On a patched copy (CD2 ten
+times its unit) the model bench gave sndr_db 68.88, 69.87, 70.67 and 70.53 dB at tt, ss_cold,
+ss_hot and ff_cold, one run at a time beside other work, 786 s for the four.
+
+**Timed cuts of the merged extraction (design review Q1).** The 40-cycle cut of mod_dc that the
+drawn integ1's notes describe (signoff's deck at the corner with ncyc = 40, ngspice run directly,
+`rusage`), four runs side by side in each set while other work held two to four more cores.
+CPU time of each run, in seconds:
+
+| set | tt, merged | tt, signoff's extraction | ratio | ss_cold, merged | ss_cold, signoff's extraction | ratio |
+|---|---|---|---|---|---|---|
+| first merge, a | 169.1 | 214.6 | 1.27 | 164.6 | 222.1 | 1.35 |
+| first merge, b | 184.4 | 257.2 | 1.40 | 197.2 | 259.0 | 1.31 |
+| final merge | 175.1 | 226.4 | 1.29 | 181.4 | 232.1 | 1.28 |
+
+The last set's unmerged runs had the three dummies read alike, which changes no device count.
+Across the six pairs the merged cut is 1.27 to 1.40 times faster, 1.32 on average, close to the
+1.31 that the count of device evaluations bounds and to the architecture's 1.3. Device load time
+in the first set fell from 179.6 to 140.9 s at tt and from 187.1 to 136.6 s at ss_cold; accepted
+time points stayed within 2 % (23,814 against 23,479 at tt).
+
+The projection, bench by bench, from the CI run of 8d85e3f and each bench's share of MOS in integ1
+(device evaluation is about 82 % of a run, so a count ratio r gives 1 / (0.18 + 0.82 / r)):
+
+| bench | MOS before and after | speed-up | 8d85e3f, core-minutes | projected |
+|---|---|---|---|---|
+| mod_dc (8 runs) | 382, 286 | 1.3 (cuts) | 235.5 | 181 |
+| startup (4), 15 us of 20 | 382, 286 | 1.3 and 4/3 | 33.0 | 19 |
+| offset (10) | 355, 259 | 1.28 | 36.2 | 28 |
+| settle, both configurations (8) | 355, 259 | 1.28 | 17 | 13 |
+| stab (4) | 2 x 242, 2 x 146 | 1.48 | 14.2 | 10 |
+| model, short record (4) | 242, 146 | 1.48 on the integ deck | | 9 |
+| agreement (4) | 242, 146 | 1.48 on the integ deck | | 31 |
+| leaf-cell benches, budget, decimator and flow | | | 19 | 18 |
+| faults: model bench at four corners, ota_dc, decim_tb | | | 53 | 10 |
+| total | | | about 456 | about 320 |
+
+**Step 1 in CI.** A whole `bash .ci/run` on a clean clone of commit 1e36565 (8 cores, nothing
+else running) took 2823 s: the build and pytest about 1.5 minutes, signoff/integ1.toml on two
+cores beside notad2.toml (done after 6 minutes), notad2.toml's spec check 2491 s and its faults
+check 286 s. Core-minutes from the run folders' file times:
+
+| bench | runs | 8d85e3f | projected | measured | a run |
+|---|---|---|---|---|---|
+| mod_dc | 8 | 235.5 | 181 | 202.4 | 24.3 to 27.2 min |
+| model, short record | 4 | 48.4 (one bench) | 9 | 8.3 | 2.0 to 2.2 min |
+| agreement | 4 | | 31 | 28.6 | 6.7 to 7.6 min |
+| offset | 10 | 36.2 | 28 | 27.0 | 2.6 to 2.8 min |
+| startup | 4 | 33.0 | 19 | 16.4 | 3.9 to 4.2 min |
+| stab | 4 | 14.2 | 10 | 9.1 | 2.0 to 2.6 min |
+| settle, notad2.toml and integ1.toml | 8 | 17 | 13 | 19.9 | 1.8 to 3.4 min |
+| leaf-cell benches, ota_dc, ota_ab | 24 | 11.0 | 11 | 9.7 | under 1.1 min |
+| budget (two decks side by side), decimator bench, reset test and flow | 4 | 8.1 | 7 | 6.9 | 2.5 and 2.7 min wall |
+| faults: model bench at four corners, ota_dc, decim_tb | 9 | 53 | 10 | 9.7 | 2.3 to 2.4 min (model) |
+| total | | about 456 | about 320 | about 338 | |
+
+The wall time came to 47 minutes against 74 to 83 before and the 55-minute aim. The eight mod_dc
+runs were 1.16 times faster than in the CI run of 8d85e3f, less than the 1.27 to 1.40 of the cuts,
+which ran four at a time beside two to four other runs; eight runs side by side are slower each.
+settle ran beside integ1.toml's own settle runs and the first mod_dc runs, and took longer than
+projected. The eight mod_dc runs start first and end at 28 minutes into the spec check; the rest
+of the check fills the cores until 41.5 minutes, and the agreement runs (6.7 to 7.6 minutes each,
+started at 31 minutes) end last.
 
 **Two cores.** The locked rows fix the eight 320-cycle mod_dc runs (four corners, four mismatch
-seeds). At 29 min each they alone need 116 minutes on 2 cores, and the whole CI would need about
-450 / 2 = 225 minutes there. To keep it within 120 minutes, a mod_dc run would have to take
-about 8 minutes, three to four times faster than now and beyond every lever measured above. The
+seeds). At about 25 min each they alone need 100 minutes on 2 cores, and the whole CI would need
+about 338 / 2 = 170 minutes there. To keep it within 120 minutes, a mod_dc run would have to take
+about 9 minutes, nearly three times faster than now and beyond every lever measured above. The
 row ci-time-2core stays in signoff/pending with these figures.
 
 ## Crossings

@@ -93,6 +93,10 @@ comp's .op need dynamic gmin stepping at some corners (it completes).
 
 ## Power (tt)
 
+These are the leaf-cell benches' figures, with 0.5 pF on every phase output, about four times the
+load that the phases see in the circuit. In the circuit the budget (`make budget`, held against
+the whole-circuit run at tt by the budget_power row) gives clkgen 0.117 mW and daclogic 0.017 mW
+of 0.669 mW. On the leaf-cell benches:
 clkgen 85.4 uA + daclogic 12.7 uA = 98 uA, 0.32 mW, against 0.1 mW (30 uA) in the budget. The
 loads alone set the floor: 8 x 0.5 pF x 3.3 V x 5.12 MHz = 67.6 uA (clkgen) and
 2 x 0.3 pF x 3.3 V x 5.12 MHz = 10.1 uA (daclogic; one of rp/rn and its complement toggle a cycle),
