@@ -217,6 +217,8 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    configurations take it through integ1's `extracted` key; signoff's DRC and LVS still read the
    GDS, and its pex check matches the netlist against the schematic (`signoff run
    signoff/integ1.toml --only drawn`: LVS match, pex passed, 64 MOS in the run folders' netlist).
+   Under the planted layout fault (one CI1 unit unstrapped) `make layout` still builds, and
+   signoff's LVS of the GDS catches it (integ1.toml's faults check in CI).
 
    | integ1 | MOS | of which ota1 | CMFB | switches | capacitors | wiring | MOS in mod_dc's deck |
    |---|---|---|---|---|---|---|---|
@@ -699,7 +701,10 @@ The wall time came to 47 minutes against 74 to 83 before and the 55-minute aim. 
 runs were 1.16 times faster than in the CI run of 8d85e3f, less than the 1.27 to 1.40 of the cuts,
 which ran four at a time beside two to four other runs; eight runs side by side are slower each.
 settle ran beside integ1.toml's own settle runs and the first mod_dc runs, and took longer than
-projected. The eight mod_dc runs start first and end at 28 minutes into the spec check; the rest
+projected. The start-up deck now ends at 15 us, 2.5 us past its 12.5 us limit, and startup.py
+prints a settled time only where the record goes on at least 2.5 us after it (about 13 cycles,
+in which BS must still toggle four times); its runs took 3.9 to 4.2 minutes against 7.7 to 8.8,
+with the same settled times (10.85, 10.85, 10.85, 10.65 us). The eight mod_dc runs start first and end at 28 minutes into the spec check; the rest
 of the check fills the cores until 41.5 minutes, and the agreement runs (6.7 to 7.6 minutes each,
 started at 31 minutes) end last.
 
