@@ -111,3 +111,18 @@ def test_zero_junction_on_a_transistor_fails(tmp_path):
     magic.write_text(text.replace("as=0.3p ps=2.6u", "as=0 ps=0").replace("ad=0.5p pd=3.6u", "ad=0 pd=0"))
     res, out = merged(tmp_path, magic)
     assert res.returncode != 0 and "junction of zero" in res.stderr and not out.exists()
+
+
+def test_output_does_not_follow_magics_order(tmp_path):
+    lines = (CASES / "merge_magic.spice").read_text().splitlines()
+    body = [n for n, line in enumerate(lines) if line.startswith(("X", "C"))]
+    shuffled = list(lines)
+    for n, k in zip(body, reversed(body)):
+        shuffled[n] = lines[k]
+    magic = tmp_path / "magic.spice"
+    magic.write_text("\n".join(shuffled) + "\n")
+    first, out = merged(tmp_path)
+    text = out.read_text()
+    second, out = merged(tmp_path, magic)
+    assert first.returncode == second.returncode == 0
+    assert out.read_text() == text

@@ -119,12 +119,16 @@ def merge(devices):
         elif min(sums.values()) <= 0:
             raise ExtractionError(f"a {model} between {nodes[0]} and {nodes[2]} has a junction of zero, "
                                   "which the kit would replace with its own estimate")
+        elif nodes[0] > nodes[2]:
+            # drain and source in name order, whichever finger Magic wrote first
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+            sums = {"ad": sums["as"], "as": sums["ad"], "pd": sums["ps"], "ps": sums["pd"]}
         values = dict(rest)
         values.update({key: f"{sums[key] / n:.6g}" for key in JUNCTION})
         if n > 1:
             values["m"] = str(n)
         values["pre_layout"] = "0"
-        merged.append((group["nodes"], model, values, n))
+        merged.append((nodes, model, values, n))
     return merged, others
 
 
@@ -154,11 +158,16 @@ def write(cell, ports, merged, others, capacitors, source_count):
              f"* written by tools/merge_extraction.py ({source_count} devices in, "
              f"{len(merged) + len(others)} out). A build product, never edited.",
              f".subckt {cell} {' '.join(ports)}"]
-    for k, (device_nodes, model, values, _) in enumerate(merged + others):
-        text = " ".join(f"{key}={value}" for key, value in values.items())
-        lines.append(f"X{k} {' '.join(names[node] for node in device_nodes)} {model} {text}")
-    for k, ((a, b), farads) in enumerate(capacitors.items()):
-        lines.append(f"C{k} {names[a]} {names[b]} {farads:.6g}")
+    # Magic's order of elements varies from run to run, and ngspice's numbers follow the order,
+    # so elements are written sorted: the same layout then simulates to the same digits.
+    devices = sorted((model, [names[node] for node in device_nodes],
+                      " ".join(f"{key}={value}" for key, value in values.items()))
+                     for device_nodes, model, values, _ in merged + others)
+    for k, (model, device_nodes, text) in enumerate(devices):
+        lines.append(f"X{k} {' '.join(device_nodes)} {model} {text}")
+    wiring = sorted((*sorted((names[a], names[b])), farads) for (a, b), farads in capacitors.items())
+    for k, (a, b, farads) in enumerate(wiring):
+        lines.append(f"C{k} {a} {b} {farads:.6g}")
     # Nodes that touch only capacitors (the heads of resistor bodies) get a DC path, as the
     # sign-off's own extraction gives them, so that the operating point is defined.
     floating = sorted({names[node] for pair in capacitors for node in pair} - {names[node] for node in wired})

@@ -309,6 +309,14 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    device's area and the kit scales its draw with m, so the distribution should not change. The row
    only reports the offset, and the chopper (the next step) moves ota1's offset out of the band;
    a seed-by-seed look at which devices set the offset on both netlists is left open.
+8. **Two builds of the same layout simulated to different digits.** The CI runs of 1e36565 and
+   b944a76 (documents only between them) gave settle 0.00594858 against 0.0059481 % at tt,
+   agreement 1.553 against 1.544 %, and sndr and dr up to 0.5 dB apart. Their merged netlists
+   held the same elements in another order: Magic writes its elements in an order that varies
+   from run to run, the merge kept it, and ngspice's numbers follow the order (a reversed device
+   order moved v1 by 4.2 uV in the cuts). Fix: the merge writes devices and capacitors sorted,
+   each merged device with its drain and source in name order, so the two flat extractions of
+   those runs now merge to the same bytes (tests/test_merge_extraction.py shuffles its case).
 
 ## The sinc3 decimator
 
