@@ -214,7 +214,8 @@ CI time would drift out of its budget, and low where only a bench or a document 
        projected from its own device ratio before the whole run.
      - Design notes, Run time: six pairs of cuts, 1.27 to 1.40 times (1.32 on average); the
        projection about 320 core-minutes; the CI run of commit 1e36565 took 2823 s on 8
-       cores and about 338 core-minutes (mod_dc 1.16 times faster than before, the cuts 1.32).
+       cores and about 338 core-minutes (mod_dc 1.16 times faster than before, the cuts 1.32);
+       the last, of f1d88d2, 2492 s and about 296 core-minutes (mod_dc 1.40 times faster).
    * - Q2
      - A merged extraction can change the transistors that it stands for: w summed into one
        device, or m=N with the first finger's junctions, moved v1 and v2 by up to 0.9 mV and
@@ -229,7 +230,9 @@ CI time would drift out of its budget, and low where only a bench or a document 
        extraction, v1 and v2 sampled before each CLK rise, cycles 5 to 39: 17.9 uV and 0.185 mV
        at tt, 16.0 uV and 0.165 mV at ss_cold, the same bits; with the dummies read alike
        9.4 uV and 0.037 mV, 7.3 uV and 0.068 mV, against 4.2 uV and 0.015 mV for a reversed
-       device order (design notes, The drawn integ1, 4). Device counts by block there.
+       device order (design notes, The drawn integ1, 4). Device counts by block there. The
+       merged netlist is written in a fixed order, so one layout simulates to the same digits
+       (item 8 there).
    * - Q3
      - Step 2's CI budget leaned on a clkgen saving that is not there: the six clusters of
        points a cycle are the sequence that the clk_delay and clk_gap rows ask for.

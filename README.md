@@ -39,23 +39,23 @@ gates nothing.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | from | state |
 |---|---|---|---|---|---|---|---|---|
-| settle | settle.err_pct | max 0.05 % | 0.005949 | 0.003361 | 0.01353 | 0.002322 | extracted integ1 | met |
+| settle | settle.err_pct | max 0.05 % | 0.005946 | 0.00335 | 0.01355 | 0.002336 | extracted integ1 | met |
 | ota1_gain | ota_dc.gain1_min_db | min 60 dB | 78.37 | 77.42 | 77.32 | 78.41 | schematic | met |
 | ota2_gain | ota_dc.gain2_min_db | min 60 dB | 76.73 | 75.43 | 75.6 | 76.62 | schematic | met |
-| power | mod_dc.power_mw | max 1 mW | 0.7011 |  |  |  | extracted integ1 | met |
+| power | mod_dc.power_mw | max 1 mW | 0.7012 |  |  |  | extracted integ1 | met |
 | function_tt | mod_dc.err_pct | max 1 %FS | 0.0484 |  |  |  | extracted integ1 | met |
 | function | mod_dc.err_pct | max 1 %FS | 0.0484 | 0.0484 | 0.0484 | 0.0363 | extracted integ1 | met |
-| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.0242 to 0.3634 (4 seeds) |  |  |  | extracted integ1 | met |
-| offset | offset.vos_mv | reported mV | -5.458 to 1.459 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | extracted integ1 | reported |
+| function_mismatch | mod_dc.err_pct | max 1 %FS | 0.0363 to 0.327 (4 seeds) |  |  |  | extracted integ1 | met |
+| offset | offset.vos_mv | reported mV | -5.42 to 8.087 (3sigma of 10 samples: mean -+ 3 sigma) |  |  |  | extracted integ1 | reported |
 | ota1_pm | stab.pm1_deg | min 60 deg | 83.95 | 84.65 | 87.12 | 81.04 | extracted integ1 | met |
 | ota2_pm | stab.pm2_deg | min 60 deg | 78.24 | 77.49 | 78.73 | 77.48 | extracted integ1 | met |
 | cmfb1_pm | stab.pmcm1_deg | min 45 deg | 86.96 | 87.09 | 89.11 | 85.41 | extracted integ1 | met |
 | cmfb2_pm | stab.pmcm2_deg | min 45 deg | 79.82 | 78.44 | 80.01 | 79.35 | extracted integ1 | met |
 | startup | startup.settled_us | max 12.5 us | 10.85 | 10.85 | 10.85 | 10.65 | extracted integ1 | met |
-| agreement | agreement.agree_pct | max 3 % | 1.553 | 1.022 | 1.366 | 1.776 | model | met |
-| sndr | model.sndr_db | min 78 dB | 81.18 | 81.65 | 80.96 | 81.23 | model | met |
-| hd3 | model.hd3_dbc | max -85 dBc | -101.7 | -105 | -103.4 | -102.5 | model | met |
-| dr | model.dr_db | min 90 dB | 85.36 | 85.5 | 84.81 | 86.52 | model | unmet (stretch) |
+| agreement | agreement.agree_pct | max 3 % | 1.547 | 1.026 | 1.364 | 1.779 | model | met |
+| sndr | model.sndr_db | min 78 dB | 81.35 | 81.52 | 80.76 | 81.01 | model | met |
+| hd3 | model.hd3_dbc | max -85 dBc | -101.5 | -104.5 | -103.4 | -103 | model | met |
+| dr | model.dr_db | min 90 dB | 85.4 | 86.23 | 84.8 | 86.61 | model | unmet (stretch) |
 | decim_bench | decim_tb.failures | max 0 | 0 |  |  |  | RTL | met |
 | decim_checked | decim_tb.words | min 1000 | 2441 |  |  |  | RTL | met |
 | decim_reset | decim_reset.unknowns | max 0 | 0 |  |  |  | RTL | met |
@@ -67,19 +67,20 @@ gates nothing.
 Verdict of that run: PASS
 
 Run: `bash .ci/run` (with `env -i`, the machine's PATH and an empty HOME) on a clean clone at
-commit 1e36565, 2026-12-25, on this 8-core machine with nothing else running: SIGNOFF PASS for
-signoff/integ1.toml and SIGNOFF PASS for signoff/notad2.toml, pytest 102 passed, CI time 2823 s
-(47 min), about 338 core-minutes of simulation (design notes, Run time). The commits after it
-change only documents, the datasheet and its plots, and the pending list's reasons; this table
-was written by tools/results_table.py from that run's build/signoff/notad2, and
-doc/datasheet.md from the same folder.
+commit f1d88d2, 2026-12-25, on this 8-core machine with nothing else running: SIGNOFF PASS for
+signoff/integ1.toml and SIGNOFF PASS for signoff/notad2.toml, pytest 103 passed, CI time 2492 s
+(42 min), about 296 core-minutes of simulation (the eight mod_dc runs 20.0 to 22.1 min each).
+The commit after it changes only documents, the datasheet and its plots; this table was written
+by tools/results_table.py from that run's build/signoff/notad2, and doc/datasheet.md from the
+same folder. Two earlier whole CI runs of this issue, on 1e36565 and b944a76 (before the merged
+netlist was written in a fixed order), passed in 2823 s and 2744 s (design notes, Run time).
 
 The benches that hold integ1 simulate the project's own extraction of the drawn cell, with
 parallel transistors merged (160 MOS to 64, every capacitance kept), written by `make layout`
 and given to both configurations through integ1's `extracted` key. Against signoff's extraction
-it changes the fourth digit of settle at ss_cold, power and cmfb1_pm, the agreement by up to
-0.023 points, and the model's sndr and dr by up to 0.64 and 0.8 dB, which is the spread of the
-model's one seeded record; the other rows print the same digits (design notes, The drawn integ1).
+it changes settle and cmfb1_pm in their fourth digit, the agreement by up to 0.02 points, and the
+model's sndr and dr by up to 0.9 and 0.3 dB, which is within the spread of the model's one
+seeded record; the other rows print the same digits (design notes, The drawn integ1).
 
 The model rows come from two command benches, and each characterises the blocks at its corner
 and fits the model on its own. The model bench (sndr, hd3, dr) simulates clkgen, comp, ota1 and
@@ -99,33 +100,33 @@ output current over that of the same OTA with its coupling capacitors removed, a
 
 The drawn integ1 (signoff/integ1.toml, same run): zero DRC errors in the kit's KLayout deck, an
 LVS match, 193.5 um x 225.45 um (43,625 um2), and the settle row on the merged extraction at
-0.00595, 0.00336, 0.0135 and 0.00232 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). The layout is in
+0.00595, 0.00335, 0.0135 and 0.00234 % (tt, ss_cold, ss_hot, ff_cold; limit 0.05 %). The layout is in
 doc/integ1-layout.png. All four planted faults were caught in that run:
 
 | fault | slip | caught by |
 |---|---|---|
 | layout_ci1_unstrapped (integ1.toml) | one CI1 unit's top plate left unstrapped | lvs (`make layout` still builds) |
 | ota2_cascode_bias_wide | ota2's cascode-bias diode drawn ten times too wide | ota2_gain (ota_dc prints no gain) |
-| model_cd2_tenfold | integ2's CD2 drawn ten times the 100 fF unit | sndr, 69.03 to 70.38 dB on the model bench (4.8 min for the four corners) |
+| model_cd2_tenfold | integ2's CD2 drawn ten times the 100 fF unit | sndr, 69.46 to 70.42 dB on the model bench (4.3 min for the four corners) |
 | decim_count_off_by_one | the decimation count ends at 30 | decim_bench |
 
 Mismatch runs use signoff's fixed seeds: 1 to 4 for function_mismatch and 1 to 10 for offset.
-The merged transistors draw their mismatch anew (one draw a merged device, at its total area), so
-these figures moved. function_mismatch spreads from 0.0242 to 0.3634 %FS over its four seeds
-(0.109 to 0.3755 before). The offset samples spread from -3.49 to -0.21 mV, with a mean of
--2.00 mV and 3 sigma of 3.46 mV, so mean -+ 3 sigma is -5.46 to 1.46 mV (before: samples -2.13 to
-4.08 mV, mean 0.31 mV, 3 sigma 6.29 mV). Without mismatch both netlists give -0.286 mV at tt.
-Every seed now gives a negative offset; that shift of the mean (2.3 mV, about three standard
-errors) is more than the merge should cause, and its cause is not found. The locked row only
-reports the offset; the two sets of seeds are set side by side in the design notes (The drawn
-integ1, 7).
+ngspice hands the seeds' numbers to the devices in netlist order, and a merged device takes one
+draw where its fingers took one each, so these figures drew anew. function_mismatch spreads from
+0.0363 to 0.327 %FS over its four seeds (0.109 to 0.3755 before). The offset samples spread from
+-0.87 to 6.88 mV, with a mean of 1.33 mV and 3 sigma of 6.75 mV, so mean -+ 3 sigma is -5.42 to
+8.09 mV (before: samples -2.13 to 4.08 mV, mean 0.31 mV, 3 sigma 6.29 mV). Without mismatch both
+netlists give -0.286 mV at tt. The same merged netlist in Magic's element order gave a mean of
+-2.00 mV, so ten seeds pin the offset's mean only loosely. The locked row only reports the offset;
+the seeds are set side by side in the design notes (The drawn integ1, 7). Its mean plus 3 sigma,
+8.1 mV, is above the 5 mV line of the architecture's error budget; the chopper is the next step.
 
-Not met: the stretch row dr, at 84.81 to 86.52 dB against 90 dB. ota1's flicker noise (22.7 uV
+Not met: the stretch row dr, at 84.8 to 86.61 dB against 90 dB. ota1's flicker noise (22.7 uV
 in band at tt, estimated from .noise) is nearly four times its line in the budget, so the model's
-SNDR at -3 dBFS is 80.96 to 81.65 dB, met against 78 dB but short of the architecture's 84 dB
+SNDR at -3 dBFS is 80.76 to 81.52 dB, met against 78 dB but short of the architecture's 84 dB
 estimate (design notes, The model). The stab bench departs from design-review R4 in two stated
-ways (signoff/pending, stab-r4-holds). CI on a 2-core machine would take about 170 minutes
-(signoff/pending, ci-time-2core). The power is met at 0.7011 mW. By the budget's split at tt
+ways (signoff/pending, stab-r4-holds). CI on a 2-core machine would take about 150 minutes
+(signoff/pending, ci-time-2core). The power is met at 0.7012 mW. By the budget's split at tt
 (`make budget`, held against the whole-circuit run by budget_power), ota1 takes 0.317 mW, ota2
 0.139, bias 0.073, clkgen 0.117, daclogic 0.017 and comp 0.007 mW of 0.669 mW. The leaf-cell
 benches' 0.32 mW for clkgen and daclogic holds 0.5 pF on every phase output, about four times

@@ -285,30 +285,33 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    kit's dw and dl draws (3 nm, not scaled by area) taken once for the merged device, where ten
    fingers would average them down; at these sizes that is under a tenth of the delvto term.
    Before: signoff's extraction, `signoff sim` at tt on a worktree of d25c12d, which repeats
-   the CI run of 8d85e3f digit for digit. After: the CI run of 1e36565.
+   the CI run of 8d85e3f digit for digit. Merged: the CI runs of 1e36565 (the netlist in Magic's
+   element order) and f1d88d2 (sorted, item 8). ngspice draws in netlist order, so each order
+   hands the seeds' numbers to other devices.
 
-   | seed | offset before, mV | offset after, mV | function_mismatch before, %FS | after, %FS |
-   |---|---|---|---|---|
-   | 1 | -0.693 | -2.658 | 0.3755 | 0.0242 |
-   | 2 | 2.074 | -0.397 | 0.2665 | 0.3634 |
-   | 3 | -2.116 | -1.943 | 0.1090 | 0.0969 |
-   | 4 | 4.084 | -1.286 | 0.2301 | 0.1575 |
-   | 5 | -0.028 | -3.416 | | |
-   | 6 | -2.128 | -3.486 | | |
-   | 7 | 0.167 | -0.213 | | |
-   | 8 | 2.421 | -2.066 | | |
-   | 9 | 1.036 | -1.593 | | |
-   | 10 | -1.754 | -2.934 | | |
-   | mean, 3 sigma | 0.307, 6.29 | -2.00, 3.46 | | |
-   | row (mean -+ 3 sigma) | -5.984 to 6.597 | -5.458 to 1.459 | 0.109 to 0.3755 | 0.0242 to 0.3634 |
+   | seed | offset, mV: before | 1e36565 | f1d88d2 | function_mismatch, %FS: before | 1e36565 | f1d88d2 |
+   |---|---|---|---|---|---|---|
+   | 1 | -0.693 | -2.658 | 0.963 | 0.3755 | 0.0242 | 0.3270 |
+   | 2 | 2.074 | -0.397 | 1.747 | 0.2665 | 0.3634 | 0.1575 |
+   | 3 | -2.116 | -1.943 | -0.004 | 0.1090 | 0.0969 | 0.1211 |
+   | 4 | 4.084 | -1.286 | -0.066 | 0.2301 | 0.1575 | 0.0363 |
+   | 5 | -0.028 | -3.416 | 6.878 | | | |
+   | 6 | -2.128 | -3.486 | -0.317 | | | |
+   | 7 | 0.167 | -0.213 | 0.282 | | | |
+   | 8 | 2.421 | -2.066 | -0.874 | | | |
+   | 9 | 1.036 | -1.593 | 2.407 | | | |
+   | 10 | -1.754 | -2.934 | 2.317 | | | |
+   | mean, 3 sigma | 0.307, 6.29 | -2.00, 3.46 | 1.33, 6.75 | | | |
+   | row | -5.984 to 6.597 | -5.458 to 1.459 | -5.420 to 8.087 | 0.109 to 0.3755 | 0.0242 to 0.3634 | 0.0363 to 0.327 |
 
    Without mismatch both netlists give the same offset at tt, -0.2863 mV (the offset deck of
-   each run folder on the nominal models, ngspice run directly). Every seed of the after set is
-   negative, and the two means differ by 2.3 mV, about three standard errors of the difference
-   between two ten-seed means (0.75 mV from the two sets' sigmas). The cause is not found: the merge keeps each
-   device's area and the kit scales its draw with m, so the distribution should not change. The row
-   only reports the offset, and the chopper (the next step) moves ota1's offset out of the band;
-   a seed-by-seed look at which devices set the offset on both netlists is left open.
+   each run folder on the nominal models, ngspice run directly). The ten-seed means of the three
+   draws, +0.31, -2.00 and +1.33 mV, scatter more than the 0.7 mV standard error that ten
+   independent draws of a 2 mV sigma would give, so ten of signoff's seeded samples pin the
+   offset's mean and spread only loosely. That is a property of the sampling, not of the merge:
+   the same merged netlist in another element order moved the mean by 3.3 mV. The row only
+   reports the offset, and the chopper (the next step) moves ota1's offset out of the band.
+
 8. **Two builds of the same layout simulated to different digits.** The CI runs of 1e36565 and
    b944a76 (documents only between them) gave settle 0.00594858 against 0.0059481 % at tt,
    agreement 1.553 against 1.544 %, and sndr and dr up to 0.5 dB apart. Their merged netlists
@@ -317,6 +320,9 @@ and after, each with `signoff sim signoff/notad2.toml BENCH --corner tt`:
    order moved v1 by 4.2 uV in the cuts). Fix: the merge writes devices and capacitors sorted,
    each merged device with its drain and source in name order, so the two flat extractions of
    those runs now merge to the same bytes (tests/test_merge_extraction.py shuffles its case).
+   The CI run of f1d88d2, on the sorted netlist, gave settle 0.005946, 0.003350, 0.01355 and
+   0.002336 %, agreement 1.547 to 1.779 %, sndr 80.76 to 81.52 dB and dr 84.8 to 86.61 dB, with
+   every row met; the mismatch seeds draw anew again (item 7).
 
 ## The sinc3 decimator
 
@@ -716,10 +722,17 @@ with the same settled times (10.85, 10.85, 10.85, 10.65 us). The eight mod_dc ru
 of the check fills the cores until 41.5 minutes, and the agreement runs (6.7 to 7.6 minutes each,
 started at 31 minutes) end last.
 
+The last CI run of this step, on commit f1d88d2 (the merged netlist in a fixed order), took
+2492 s: spec check 2193 s, faults 257 s, about 296 core-minutes. mod_dc took 167.2 (20.0 to 22.1
+min a run, 1.40 times faster than in 8d85e3f's run), agreement 27.8, offset 27.2, startup 16.1,
+stab 8.8, model 8.6, settle 16.8 in both configurations, and the model fault 8.3. The mod_dc
+runs of the three CI runs of this step took 24.3 to 27.2, 22.9 to 26.6 and 20.0 to 22.1 min on
+the same kind of netlist, so a run's time moves by about a fifth from one CI run to the next.
+
 **Two cores.** The locked rows fix the eight 320-cycle mod_dc runs (four corners, four mismatch
-seeds). At about 25 min each they alone need 100 minutes on 2 cores, and the whole CI would need
-about 338 / 2 = 170 minutes there. To keep it within 120 minutes, a mod_dc run would have to take
-about 9 minutes, nearly three times faster than now and beyond every lever measured above. The
+seeds). At about 21 min each they alone need 84 minutes on 2 cores, and the whole CI would need
+about 296 / 2 = 150 minutes there. To keep it within 120 minutes, a mod_dc run would have to take
+about 14 minutes, half again as fast as now and beyond every lever measured above. The
 row ci-time-2core stays in signoff/pending with these figures.
 
 ## Crossings
